@@ -1,0 +1,62 @@
+# Papavol: make targets of the specification, and the project's own.
+#   make gains CORNER=ss TEMP=-40     gain and step-error table of every code
+#   make wake CORNER=ff               power-down release to settled output: time and output step
+#   make thd CODE=0000 CORNER=tt      1 kHz transient, harmonics 2..9
+#   make offset|gm|iq|ipd|noise|loop  the other benches; make cases: the review's cases
+#   make signoff                      the sign-off run (only its last line, SIGNOFF PASS, signs off)
+#   make test                         the test command of the README (what CI runs)
+CORNER ?= tt
+TEMP ?=
+VDD ?=
+SEED ?=
+CODE ?= 0000
+PYTHON ?= python3
+SHELL := /bin/bash
+
+CELLS := papavol_string papavol_tapsel papavol_amp papavol_bias
+LOGIC := papavol_tapdec papavol_ctrl
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LOGICNETS := $(LOGIC:%=build/logic/%.spice)
+RUN = $(PYTHON) scripts/bench.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD)) $(if $(SEED),--seed $(SEED))
+
+.PHONY: all netlist logic gains offset gm thd wake iq ipd noise loop cases signoff test \
+        layout model longfft datasheet clean
+all: netlist logic
+
+netlist: $(NETLISTS)
+build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.sh
+	scripts/netlist.sh $*
+
+logic: $(LOGICNETS)
+build/logic/%.spice: rtl/papavol_tapdec.sv rtl/papavol_ctrl.sv scripts/logic_spice.py scripts/synth_logic.tcl
+	$(PYTHON) scripts/logic_spice.py $*
+
+gains offset gm wake iq ipd noise loop: netlist logic
+	$(RUN) $@
+
+thd: netlist logic
+	@c=$(CODE); [[ $$c =~ ^[01]{4}$$ ]] || { echo "make thd: CODE must be four bits, as 0000" >&2; exit 1; }; \
+	$(RUN) thd --param c3=$${c:0:1} --param c2=$${c:1:1} --param c1=$${c:2:1} --param c0=$${c:3:1}
+
+cases: netlist logic
+	$(RUN) tests/cases/gain_source_cm.sp
+	$(RUN) tests/cases/wake_source_rails.sp
+	$(RUN) tests/cases/wake_vdd_ramp.sp
+
+signoff: netlist logic
+	signoff run signoff/papavol.toml
+
+test: netlist logic
+	bash tests/run.sh
+
+layout:
+	@echo "make layout: not built yet. The drawn papavol_amp (Magic Tcl, common-centroid pairs, DRC, LVS, extraction) is the next issue's work; see signoff/pending." >&2; exit 1
+model:
+	@echo "make model: not built yet. The Python model fitted from the block benches is later work; see signoff/pending." >&2; exit 1
+longfft:
+	@echo "make longfft: not built yet. The long records come with the datasheet; see signoff/pending." >&2; exit 1
+datasheet:
+	@echo "make datasheet: not built yet. The datasheet comes with the model and the long records; see signoff/pending." >&2; exit 1
+
+clean:
+	rm -rf build spec

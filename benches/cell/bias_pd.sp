@@ -1,0 +1,28 @@
+* papavol_bias power-down current. Run from /work/main: python3 scripts/bench.py benches/cell/bias_pd.sp --corner tt|ss|ff
+* The runner supplies the models, .temp, .param vdd and the leaf netlists (build/netlist).
+* PD = 1; loads as in the other bias decks (their own leakage is included in the VDD current).
+VDD vdd 0 {vdd}
+VPD pd 0 {vdd}
+VN_m ibn ibn_d 0
+XLN ibn_d ibn_d 0 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=1
+VP_m ibp_d ibp 0
+XLP ibp_d ibp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1
+XB pd ibn ibp bok vdd 0 papavol_bias
+CB bok 0 2f
+.control
+set num_threads=1
+op
+let x=-i(vdd)*1e9
+echo "pd_idd_na = $&x"
+let x=i(vn_m)*1e9
+echo "pd_ibn_na = $&x"
+let x=i(vp_m)*1e9
+echo "pd_ibp_na = $&x"
+let x=v(bok)
+echo "pd_bok_v = $&x"
+let x=v(xb.vp)
+echo "pd_vp_v = $&x"
+let x=v(xb.vn)
+echo "pd_vn_v = $&x"
+.endc
+.end

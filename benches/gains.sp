@@ -1,0 +1,78 @@
+Papavol gains: the 1 kHz gain of every code and of mute, and the step error (papavol_core)
+* Specification, step error: source common mode VDD/2, load 10 kOhm || 20 pF, codes 0000..1000.
+* G_k = 20 log10 of the differential output over the differential input at 1 kHz; the figure is
+* the largest over k = 0..7 of |G_k - G_(k+1) - 3 dB|. Also prints each G_k and the mute gain.
+* One circuit, one mismatch draw: the code is changed with alter between the analyses.
+.include ../spice/papavol_core.spice
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+* source: common mode VDD/2, 1 V differential AC (0.5 V on each input, in antiphase)
+vinp inp 0 dc {vdd/2} ac 0.5
+vinn inn 0 dc {vdd/2} ac 0.5 180
+* load: 10 kOhm || 20 pF between the outputs
+rl outp outn 10k
+cl outp outn 20p
+vpd pd 0 0
+vshort short 0 0
+vmute mute 0 0
+vc3 c3 0 0
+vc2 c2 0 0
+vc1 c1 0 0
+vc0 c0 0 0
+xdut inp inn outp outn vdd vss pd c3 c2 c1 c0 mute short bok papavol_core
+
+.control
+set num_threads=1
+let vh = @vdd[dc]
+compose b3 values 0 0 0 0 0 0 0 0 1
+compose b2 values 0 0 0 0 1 1 1 1 0
+compose b1 values 0 0 1 1 0 0 1 1 0
+compose b0 values 0 1 0 1 0 1 0 1 0
+let g = vector(9)
+let k = 0
+while k < 9
+  alter vc3 dc = vh*const.b3[k]
+  alter vc2 dc = vh*const.b2[k]
+  alter vc1 dc = vh*const.b1[k]
+  alter vc0 dc = vh*const.b0[k]
+  ac lin 1 1k 1k
+  let const.g[k] = db(v(outp) - v(outn))
+  let gk = const.g[k]
+  echo "g$&k = $&gk"
+  let k = k + 1
+end
+alter vc3 dc = 0
+alter vc2 dc = 0
+alter vc1 dc = 0
+alter vc0 dc = 0
+alter vmute dc = vh
+ac lin 1 1k 1k
+let mute_db = db(v(outp) - v(outn))
+echo "mute_db = $&mute_db"
+let se = 0
+let k = 0
+while k < 8
+  let e = abs(const.g[k] - const.g[k+1] - 3)
+  if e > se
+    let se = e
+  end
+  let k = k + 1
+end
+echo "| code | gain, dB | step to next, dB | step error, dB |"
+let k = 0
+while k < 9
+  let gk = const.g[k]
+  if k < 8
+    let st = const.g[k] - const.g[k+1]
+    let er = abs(st - 3)
+    echo "| $&k | $&gk | $&st | $&er |"
+  else
+    echo "| $&k | $&gk | | |"
+  end
+  let k = k + 1
+end
+echo "| mute | $&mute_db | | |"
+echo "step_error_db = $&se"
+.endc
+.end

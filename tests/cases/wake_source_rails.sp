@@ -1,0 +1,49 @@
+Papavol case: wake-up with the source at VSS and at VDD (papavol; design review, second reading, case 1)
+* During power-down MUTE and SHORT are high and nothing drives the outputs, so the outputs and the
+* amplifier inputs sit at the source common mode: 0 V in copy A, VDD in copy B (both inputs of each
+* copy at that level, no differential signal). PD falls at 10 us. After the sequencer has released
+* MUTE the output common mode must be back at VDD/2: if the common-mode feedback cannot out-pull the
+* input stage's extra current near a rail, the outputs stay latched there.
+* Figures: ocm_err_vss_mv and ocm_err_vdd_mv, |output common mode - VDD/2| at 78 to 80 us, in mV;
+* vd_vss_mv and vd_vdd_mv, the differential output there.
+.include ../../spice/papavol.spice
+
+.param trel=10u
+vdd vdd 0 {vdd}
+vss vss 0 0
+vclk clk 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
+vpd pd 0 pwl(0 {vdd} {trel} {vdd} {trel+1n} 0)
+vlo lo 0 0
+vhi hi 0 {vdd}
+xa lo lo outpa outna vdd vss pd clk lo lo lo lo papavol
+rla outpa outna 10k
+cla outpa outna 20p
+xb hi hi outpb outnb vdd vss pd clk lo lo lo lo papavol
+rlb outpb outnb 10k
+clb outpb outnb 20p
+
+.control
+set num_threads=1
+save outpa outna outpb outnb xa.mute xb.mute
+tran 20n 80u 0 20n
+let vh = @vdd[dc]
+meas tran cma avg v(outpa)+v(outna) from=78u to=80u
+meas tran cmb avg v(outpb)+v(outnb) from=78u to=80u
+meas tran vda avg v(outpa)-v(outna) from=78u to=80u
+meas tran vdb avg v(outpb)-v(outnb) from=78u to=80u
+meas tran ma avg v(xa.mute) from=78u to=80u
+meas tran mb avg v(xb.mute) from=78u to=80u
+if (ma < vh/2) & (mb < vh/2)
+  let ocm_err_vss_mv = 1000*abs(cma/2 - vh/2)
+  let ocm_err_vdd_mv = 1000*abs(cmb/2 - vh/2)
+  let vd_vss_mv = 1000*vda
+  let vd_vdd_mv = 1000*vdb
+  echo "ocm_err_vss_mv = $&ocm_err_vss_mv"
+  echo "ocm_err_vdd_mv = $&ocm_err_vdd_mv"
+  echo "vd_vss_mv = $&vd_vss_mv"
+  echo "vd_vdd_mv = $&vd_vdd_mv"
+else
+  echo "wake_source_rails: MUTE not released by 78 us, no figure"
+end
+.endc
+.end
