@@ -54,28 +54,28 @@ let ph = 2*pi*1e3*(t - t[0])
 let vd = v(outp)[0,n-2] - v(outn)[0,n-2]
 let vi = v(iop)[0,n-2] - v(ion)[0,n-2]
 let h = vector(9)
-let hi = vector(9)
+let hx = vector(9)
 let k = 1
 while k < 10
   let c = cos(k*ph)
   let s = sin(k*ph)
-  let const.h[k-1] = 2*sqrt(mean(vd*c)^2 + mean(vd*s)^2)
-  let const.hi[k-1] = 2*sqrt(mean(vi*c)^2 + mean(vi*s)^2)
+  let h[k-1] = 2*sqrt(mean(vd*c)^2 + mean(vd*s)^2)
+  let hx[k-1] = 2*sqrt(mean(vi*c)^2 + mean(vi*s)^2)
   let k = k + 1
 end
 let p = 0
 let pi2 = 0
 let k = 1
 while k < 9
-  let p = p + const.h[k]^2
-  let pi2 = pi2 + const.hi[k]^2
+  let p = p + h[k]^2
+  let pi2 = pi2 + hx[k]^2
   let k = k + 1
 end
-let thd_db = 10*log10(p)/1 - 20*log10(const.h[0])
-let thd_floor_db = 10*log10(pi2) - 20*log10(const.hi[0])
-let fund_vpp = 2*const.h[0]
-let h2_db = 20*log10(const.h[1]/const.h[0])
-let h3_db = 20*log10(const.h[2]/const.h[0])
+let thd_db = 10*log10(p)/1 - 20*log10(h[0])
+let thd_floor_db = 10*log10(pi2) - 20*log10(hx[0])
+let fund_vpp = 2*h[0]
+let h2_db = 20*log10(h[1]/h[0])
+let h3_db = 20*log10(h[2]/h[0])
 echo "thd_db = $&thd_db"
 echo "thd_floor_db = $&thd_floor_db"
 echo "out_vpp = $&fund_vpp"

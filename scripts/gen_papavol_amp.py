@@ -14,7 +14,7 @@ PORTS = [("VIP", "in"), ("VIN", "in"), ("OUTP", "out"), ("OUTN", "out"), ("IBN",
 # ---------------------------------------------------------------- sizes (um) -----------------
 P = dict(
     # input pairs (strong/moderate inversion; p pair L 0.5 for headroom at ss)
-    WN=12, LN=2, WP=20, LP=0.5, RDEG_L=3, RDEGP_L=0,           # RDEG_L>0: source degeneration (res_high_po W 0.35 L)
+    WN=12, LN=2, WP=20, LP=0.5, RDEG_L=31, RDEGP_L=0, RDEG_W=2.85,           # RDEG_L>0: source degeneration (res_high_po W 0.35 L)
     WSWP=40, WSWN=40,                               # current-switch devices
     # ladder: NLAD units of res_high_po W 0.35, taps (from VSS) for VRN, VCMREF, VRP
     NLAD=40, LLAD=30, TRN=17, TCM=20, TRP=23,
@@ -22,10 +22,10 @@ P = dict(
     WPO=24, LPO=1, WNO=10, LNO=0.5,
     WPAB=24, LPAB=1, WNAB=3.5, LNAB=0.5,
     # compensation / feedback capacitors (MIM side, um)
-    CCT=32, CCB=32, CF=27,
+    CCT=36, CCB=36, CF=27,
     # CMFB sense resistors (res_high_po W 0.35 length)
     LRCM=200,
-    WSH_N=10, WSH_P=20, WCPD=0.42, LCPD=1.5, WCM=10, LCM=1,
+    WSH_N=10, WSH_P=20, WCPD=0.42, LCPD=0.7, WCM=2, LCM=2, WPS=160, CCM=12, WPK=160, WNK=40, LK=2, LCND=3.5, WNS=36, LNS=2, LPS=1,
 )
 for a in sys.argv[1:]:
     k, v = a.split("=")
@@ -64,7 +64,7 @@ fet("n", "MNCPS", "VCP", "IBN", "VSS", "VSS", 3, 2, "2 uA into the VCP diode")
 fet("pl", "MCPD", "VCP", "VCP", "VDD", "VDD", P["WCPD"], P["LCPD"], "VCP diode (lvt like MPK) at low density: folding source Vsd ~0.3 V")
 fet("p", "MCP_PD", "VCP", "PDB", "VDD", "VDD", 1, 0.5, "PD: VCP to VDD")
 fet("p", "MPCNS", "VCN", "IBP", "VDD", "VDD", 6, 2, "2 uA into the VCN diode")
-fet("n", "MCND", "VCN", "VCN", "VSS", "VSS", 0.42, 4, "VCN diode at ~1/9 the cascode density: folding sink Vds ~0.25 V")
+fet("n", "MCND", "VCN", "VCN", "VSS", "VSS", 0.42, P["LCND"], "VCN diode at ~1/9 the cascode density: folding sink Vds ~0.25 V")
 fet("n", "MCN_PD", "VCN", "PD", "VSS", "VSS", 1, 0.5, "PD: VCN to VSS")
 # ladder: VDD/2 reference and current-switch references
 fet("p", "MPLAD", "LT", "PD", "VDD", "VDD", 2, 0.5, "ladder enable: off in PD (std pfet L 0.5, low leakage)")
@@ -79,10 +79,11 @@ for i in range(nl):
 NS, PS = ("TN", "TP")
 if P["RDEG_L"] > 0:
     NS1, NS2, PS1, PS2 = "SN1", "SN2", "SP1", "SP2"
-    res("RDN1", "SN1", "TN", "VSS", P["RDEG_L"], "n pair source degeneration (gm*Rs ~0.3-0.5: hand-over bump)")
-    res("RDN2", "SN2", "TN", "VSS", P["RDEG_L"], "n pair source degeneration")
-    res("RDP1", "TP", "SP1", "VSS", P["RDEGP_L"] or P["RDEG_L"], "p pair source degeneration")
-    res("RDP2", "TP", "SP2", "VSS", P["RDEGP_L"] or P["RDEG_L"], "p pair source degeneration")
+    wd = P["RDEG_W"]
+    res("RDN1", "SN1", "TN", "VSS", P["RDEG_L"], "n pair source degeneration ~4 kOhm (gm*Rs ~0.35: hand-over bump); W 2.85 for matching (contact-head mismatch)", wd)
+    res("RDN2", "SN2", "TN", "VSS", P["RDEG_L"], "n pair source degeneration", wd)
+    res("RDP1", "TP", "SP1", "VSS", P["RDEGP_L"] or P["RDEG_L"], "p pair source degeneration", wd)
+    res("RDP2", "TP", "SP2", "VSS", P["RDEGP_L"] or P["RDEG_L"], "p pair source degeneration", wd)
 else:
     NS1 = NS2 = "TN"; PS1 = PS2 = "TP"
 fet("nl", "MN1", "FT_P", "VIP", NS1, NS1, P["WN"], P["LN"], "n pair (in its deep n-well, body to source TN): area for offset, Kn W/L ~ Kp W/L")
@@ -109,14 +110,14 @@ fet("p", "MPSW_PD", "PSW", "PDB", "VDD", "VDD", 1, 0.5, "PD: mirror gate to VDD"
 # ---------------------------------------------------------------- summing + output, per side ---
 for s in ("P", "N"):
     out = "OUT" + s
-    fet("p", "MPS_" + s, "FT_" + s, "CMC", "VDD", "VDD", 60, 1, "folding source 24 uA (2I + cascode), CMFB-controlled: range 0..48 uA")
-    fet("pl", "MPK_" + s, "A_" + s, "VCP", "FT_" + s, "VDD", 40, 1, "p cascode, lvt: leaves room at ss for FT (folding source Vsd ~0.3 V)")
-    fet("n", "MNS_" + s, "FB_" + s, "IBN", "VSS", "VSS", 36, 2, "folding sink 24 uA (6 units): 2I plus the cascode current (R7)")
-    fet("n", "MNK_" + s, "B_" + s, "VCN", "FB_" + s, "VSS", 20, 1, "n cascode; L 1 for output resistance")
-    fet("pl", "MPAB_" + s, "B_" + s, "VABP", "A_" + s, "VDD", P["WPAB"], P["LPAB"], "class-AB control (floating current source) p half; lvt L 1: VDD across it in PD (1.2 nA/um)")
-    fet("nl", "MNAB_" + s, "A_" + s, "VABN", "B_" + s, "VSS", P["WNAB"], P["LNAB"], "class-AB control n half, ~10 uA")
+    fet("p", "MPS_" + s, "FT_" + s, "CMC", "VDD", "VDD", P["WPS"], P["LPS"], "folding source 24 uA (2I + cascode), CMFB-controlled: range 0..48 uA")
+    fet("pl", "MPK_" + s, "A_" + s, "VCP", "FT_" + s, "VDD", P["WPK"], P["LK"], "p cascode, lvt: leaves room at ss for FT (folding source Vsd ~0.3 V)")
+    fet("n", "MNS_" + s, "FB_" + s, "IBN", "VSS", "VSS", P["WNS"], P["LNS"], "folding sink 24 uA (6 units): 2I plus the cascode current (R7)")
+    fet("n", "MNK_" + s, "B_" + s, "VCN", "FB_" + s, "VSS", P["WNK"], P["LK"], "n cascode; L 1 for output resistance")
+    fet("pl", "MPAB_" + s, "B_" + s, "VABP", "A_" + s, "A_" + s, P["WPAB"], P["LPAB"], "class-AB control (floating current source) p half; lvt L 1: VDD across it in PD (1.2 nA/um); own n-well, body to source (low Vt for the ss stack)")
+    fet("nl", "MNAB_" + s, "A_" + s, "VABN", "B_" + s, "B_" + s, P["WNAB"], P["LNAB"], "class-AB control n half; deep n-well, body to source (low Vt for the ss stack)")
     fet("pl", "MPO_" + s, out, "A_" + s, "VDD", "VDD", P["WPO"], P["LPO"], "output PMOS: lvt L 1 (1.2 nA/um leakage at ff); >150 uA at ss")
-    fet("n", "MNO_" + s, out, "B_" + s, "VSS", "VSS", P["WNO"], P["LNO"], "output NMOS: >150 uA at ss")
+    fet("nl", "MNO_" + s, out, "B_" + s, "VSS", "VSS", P["WNO"], P["LNO"], "output NMOS lvt: low Vgs leaves room for the class-AB control at ss; L 0.5 for PD leakage")
     fet("p", "MA_PD_" + s, "A_" + s, "PDB", "VDD", "VDD", 1, 0.5, "PD: output PMOS gate to VDD")
     fet("n", "MB_PD_" + s, "B_" + s, "PD", "VSS", "VSS", 1, 0.5, "PD: output NMOS gate to VSS")
     mim("CCT_" + s, out, "FT_" + s, P["CCT"], P["CCT"], "cascode (Ahuja) compensation into the folding node")
@@ -126,22 +127,25 @@ mim("CF_N", "OUTP", "VIN", P["CF"], P["CF"], "Cf OUTP->VIN")
 
 # class-AB bias (translinear loops, shared)
 fet("pl", "MPD1", "X1", "X1", "VDD", "VDD", P["WPO"] * 2 / 15, P["LPO"], "replica of MPO at 2/15 the size: sets Iq ~15 uA")
-fet("pl", "MPD2", "VABP", "VABP", "X1", "VDD", P["WPAB"] / 5, P["LPAB"], "replica of MPAB at 1/5 the size")
+fet("pl", "MPD2", "VABP", "VABP", "X1", "X1", P["WPAB"] / 5, P["LPAB"], "replica of MPAB at 1/5 the size")
 fet("n", "MABS_N", "VABP", "IBN", "VSS", "VSS", 3, 2, "2 uA bias sink")
 fet("p", "MABP_PD", "VABP", "PDB", "VDD", "VDD", 1, 0.5, "PD: VABP to VDD")
-fet("n", "MND1", "Y1", "Y1", "VSS", "VSS", P["WNO"] * 2 / 15, P["LNO"], "replica of MNO at 2/15")
-fet("nl", "MND2", "VABN", "VABN", "Y1", "VSS", max(0.42, P["WNAB"] / 5), P["LNAB"], "replica of MNAB at 1/5")
+fet("nl", "MND1", "Y1", "Y1", "VSS", "VSS", max(0.42, P["WNO"] * 2 / 15), P["LNO"], "replica of MNO (lvt) at 2/15")
+fet("nl", "MND2", "VABN", "VABN", "Y1", "Y1", max(0.42, P["WNAB"] / 5), P["LNAB"], "replica of MNAB at 1/5")
 fet("p", "MABS_P", "VABN", "IBP", "VDD", "VDD", 6, 2, "2 uA bias source")
 fet("n", "MABN_PD", "VABN", "PD", "VSS", "VSS", 1, 0.5, "PD: VABN to VSS")
 
 # ---------------------------------------------------------------- CMFB -------------------------
 res("RCM_P", "OUTP", "CMS", "VSS", P["LRCM"], "CM sense resistor")
 res("RCM_N", "OUTN", "CMS", "VSS", P["LRCM"], "CM sense resistor")
+if P["CCM"] > 0:
+    mim("CCM_P", "OUTP", "CMS", P["CCM"], P["CCM"], "CM sense feed-forward capacitor: phase lead in the CM loop")
+    mim("CCM_N", "OUTN", "CMS", P["CCM"], P["CCM"], "CM sense feed-forward capacitor")
 fet("nl", "MCM1", "CMC", "CMS", "TCM", "VSS", P["WCM"], P["LCM"], "CMFB pair (CM sense side)")
 fet("nl", "MCM2", "CMD", "VCMREF", "TCM", "VSS", P["WCM"], P["LCM"], "CMFB pair (VDD/2 reference side)")
 fet("n", "MCMT", "TCM", "IBN", "VSS", "VSS", 9, 2, "CMFB tail 6 uA")
-fet("p", "MCD1", "CMC", "CMC", "VDD", "VDD", 7.5, 1, "CMFB diode; folding sources are 8x: 0..48 uA = +-3I per side")
-fet("p", "MCD2", "CMD", "CMD", "VDD", "VDD", 7.5, 1, "CMFB dummy load")
+fet("p", "MCD1", "CMC", "CMC", "VDD", "VDD", P["WPS"] / 8, P["LPS"], "CMFB diode; folding sources are 8x: 0..48 uA = +-3I per side")
+fet("p", "MCD2", "CMD", "CMD", "VDD", "VDD", P["WPS"] / 8, P["LPS"], "CMFB dummy load")
 fet("p", "MCMC_PD", "CMC", "PDB", "VDD", "VDD", 1, 0.5, "PD: CMC to VDD")
 fet("p", "MCMD_PD", "CMD", "PDB", "VDD", "VDD", 1, 0.5, "PD: CMD to VDD")
 

@@ -16,10 +16,10 @@ PORTS = [("PD", "in"), ("IBN", "out"), ("IBP", "out"), ("BOK", "out"), ("VDD", "
 NU_W, NU_L = 8, 2        # NMOS unit (nfet_01v8_lvt): 0.5 uA at tt
 PU_W, PU_L = 8, 2        # PMOS unit (pfet_01v8): 0.5 uA at tt
 K = 8                    # beta-multiplier ratio (MN2 units / MN1 units)
-KR = 6                   # units in the detectors' reduced replica of MN2 (threshold ~ ln6/ln8 = 0.86 of the current)
-MST_L = 4                # start-up pull-down length
+KR = 4                   # units in the detectors' reduced replica of MN2: trip well under the settled current, robust to mismatch
+MST_L = 8                # start-up pull-down length (4: IBN peaked at 19x after PD fell; 8: 11x)
 NSD = 8                  # MN1 units in the start-up sense device MSD
-NSU = 3                  # series 0.42/10 units in the S pull-up
+NSU = 3                  # series 0.42/8 pfet_01v8_lvt units in the S pull-up
 RU_W, RU_L = 2.85, 40    # res_high_po unit, about 5.4 kOhm at tt
 NR = 30                  # units in series (R ~ 163 kOhm at tt)
 NO_W, NO_L = 4, 8        # IBP mirror unit (nfet_01v8): long L for output resistance (DIBL)
@@ -74,25 +74,25 @@ def devices():
     # (MSU off, MQN off, MSD and MPQ with zero Vds). PD presets S high and Q low; at power-up MCS
     # couples S to VDD and MCQ holds Q at VSS, so the latch starts in 'not started'.
     d.append(nmos("MST", "VP", "ST", "VSS", 0.42, MST_L,
-                  f"W/L 0.42/{MST_L} nfet_01v8: start-up, pulls VP down (about 1 uA at tt) while ST = S and not PD; L {MST_L} keeps the injection (and the output overshoot after PD falls) small; off in PD and once started", model="nfet_01v8"))
+                  f"W/L 0.42/{MST_L} nfet_01v8: start-up, pulls VP down while ST = S and not PD; L {MST_L} keeps the injection (and the output overshoot after PD falls) small; off in PD and once started", model="nfet_01v8"))
     d.append(nmos(vec("MSD", NSD), "S", "VN", "VSS", NU_W, NU_L,
                   f"{NSD} MN1 units (lvt {NU_W}/{NU_L}): {NSD} x 0.5 uA at the settled VN, several times the MSU pull-up at every corner, so S falls once the reference runs; zero Vds afterwards"))
     for k in range(NSU):
-        d.append(pmos(f"MSU{k+1}", "S" if k == NSU - 1 else f"SU{k+1}", "Q", "VDD" if k == 0 else f"SU{k}", 0.42, 10,
-                      f"W/L 0.42/10 pfet_01v8, {NSU} in series (L {10*NSU} in all, each within the model's range): weak pull-up of S (well under 1 uA) while Q is low; off (gate Q = VDD) once started: the start-up then draws leakage only" if k == 0 else f"series unit {k+1} of {NSU} of the S pull-up"))
+        d.append(pmos(f"MSU{k+1}", "S" if k == NSU - 1 else f"SU{k+1}", "Q", "VDD" if k == 0 else f"SU{k}", 0.42, 8,
+                      f"W/L 0.42/8 pfet_01v8_lvt, {NSU} in series (L {8*NSU} in all): weak pull-up of S (about 1 uA at ff, estimate; under MSD's {NSD} x 0.5 uA) while Q is low; lvt so that it already pulls S up at VDD ~ 0.6 V at ss, -40 C (a pfet_01v8 stays off below ~1.3 V there and the latch started undefined); off (gate Q = VDD) once started, and in PD it has zero Vds (S held high): no leakage path" if k == 0 else f"series unit {k+1} of {NSU} of the S pull-up", model="pfet_01v8_lvt"))
     d.append(pmos("MPQ", "Q", "VP", "VDD", 2, PU_L,
                   f"W/L 2/{PU_L} pfet_01v8 (a quarter of an MP3 unit, ~0.12 uA): pulls Q high once the reference runs and holds it there with zero Vds; no current with VP at VDD (reference off or PD)"))
     d.append(nmos("MQN", "Q", "S", "VSS", 0.42, 1,
-                  "W/L 0.42/1 nfet_01v8: holds Q low while S is high (uA against MPQ's ~0.12 uA copy of the start-up injection), latch feedback; off once S is low", model="nfet_01v8"))
+                  "W/L 0.42/1 nfet_01v8_lvt: holds Q low while S is high (uA against MPQ's ~0.12 uA copy of the start-up injection), latch feedback; lvt so that it holds Q low from low VDD in a slow ramp (MPQ's leakage raised Q with nfet_01v8); off once S is low, L 1: 0.02 nA/um", model="nfet_01v8_lvt"))
     d.append(nmos("MCS", "S", "VDD", "S", 4, 4,
                   "W/L 4/4 nfet_01v8 as a capacitor (~0.13 pF) from VDD to S: S follows VDD up at power-up, so the latch starts in 'not started' (S high)", model="nfet_01v8"))
-    d.append(nmos("MCQ", "VSS", "Q", "VSS", 4, 4,
-                  "W/L 4/4 nfet_01v8 as a capacitor (~0.13 pF) from Q to VSS: Q stays low while VDD ramps, so MSU pulls S high at power-up", model="nfet_01v8"))
+    d.append(nmos("MCQ", "VSS", "Q", "VSS", 8, 8,
+                  "W/L 8/8 nfet_01v8 as a capacitor (~0.5 pF) from Q to VSS: several times the MSU gates' coupling to VDD, so Q stays low while VDD ramps and MSU pulls S high at power-up", model="nfet_01v8"))
     d.append(nmos("MQP", "Q", "PD", "VSS", 0.42, 0.15, "0.42/0.15 nfet_01v8: PD pulls Q low (latch preset to 'not started')", model="nfet_01v8"))
     d.append(pmos("MSP5", "S", "PDB", "VDD", 0.42, 0.5, "0.42/0.5 pfet_01v8: PD pulls S high (latch preset); no current, MSD is off with VN at VSS"))
     # --- BOK detectors ---
     d.append(nmos(vec("MNR", KR), "VA", "VN", "VSR", NU_W, NU_L,
-                  f"{KR} units (MN2 has {K}) on the same R: reduced replica fr(VN) of MN2's current, equal to f1(VN) (MN1) at about ln(6)/ln(8) = 86% of the settled current (first cut: 4 units, ~65%, no margin to 80%); fr < f2 at any VN"))
+                  f"{KR} units (MN2 has {K}) on the same R: reduced replica fr(VN) of MN2's current, equal to f1(VN) (MN1) well under the settled current (weak inversion: ln4/ln8 = 67%): the detectors say 'the reference runs', with margin for mismatch (5 units, fr = 0.90 when settled, failed to trip in 2 of 6 mismatch draws at ss; 6 units never tripped). The 80% condition comes from the headroom check H (slow ramps) and the MPX/MCX delay (fast starts)"))
     prev = "VSR"
     for i in range(NR):
         nxt = "VSS" if i == NR - 1 else f"VQ{i+1}"
@@ -100,12 +100,24 @@ def devices():
                      f"res_high_po W {RU_W} L {RU_L}: {NR} units = R, as under MN2") if i == 0 else
                  res(f"RQ{i}", prev, nxt, RU_W, RU_L, "same unit"))
         prev = nxt
-    d.append(pmos("MPA", "VA", "VA", "VDD", PU_W, PU_L, f"W/L {PU_W}/{PU_L} pfet_01v8_lvt: diode taking the replica current fr(VN) (~0.43 uA); lvt (lower Vsg than MP3) keeps the replica saturated at a VDD where MN2 is already in triode, so C1/C2 catch a headroom-limited reference; PD paths through it cross an off nfet lvt L 2 or nfet_01v8", model="pfet_01v8_lvt"))
+    d.append(pmos("MPA", "VA", "VA", "VDD", PU_W, PU_L, f"W/L {PU_W}/{PU_L} pfet_01v8_lvt: diode taking the replica current fr(VN) (~0.4 uA); lvt (lower Vsg than MP3) keeps the replica saturated at a VDD where MN2 is already in triode, so C1/C2 catch a headroom-limited reference; PD paths through it cross an off nfet lvt L 2 or nfet_01v8", model="pfet_01v8_lvt"))
     d.append(pmos("MPB", "C1", "VA", "VDD", PU_W, PU_L, "lvt, 1 unit of MPA: pulls C1 up with fr(VN)", model="pfet_01v8_lvt"))
     d.append(nmos("MNB", "C1", "VN", "VSS", NU_W, NU_L,
-                  "1 MN1 unit: pulls C1 down with f1(VN); C1 low once f1 > fr, i.e. VN above the point where the current is ~90% of settled (unit devices only: same bins)"))
+                  "1 MN1 unit: pulls C1 down with f1(VN); C1 low once f1 > fr, i.e. the reference runs at well over half its settled current (unit devices only: same bins)"))
     d.append(pmos("MPC", "C2", "VA", "VDD", PU_W, PU_L, "lvt, 1 unit of MPA: pulls C2 up with fr(VN)", model="pfet_01v8_lvt"))
-    d.append(nmos("MNC", "C2", "VNB", "VSS", NO_W, NO_L, "1 MN5 unit: pulls C2 down with the IBP-path current; C2 low once IBP's mirror carries more than fr(VN) (about 86% of settled): checks the slow VNB node and MN2 out of triode at low VDD", model="nfet_01v8"))
+    d.append(nmos("MNC", "C2", "VNB", "VSS", NO_W, NO_L, "1 MN5 unit: pulls C2 down with the IBP-path current; C2 low once IBP's mirror carries more than fr(VN) (below settled with margin): checks the slow VNB node and MN2 out of triode at low VDD", model="nfet_01v8"))
+    # --- hysteresis: once BOK is high, a quarter unit more pulls C1 and C2 down (trip at 1.25 x fr) ---
+    d.append(nmos("MNBH", "C1H", "VN", "VSS", NU_W / 4, NU_L,
+                  f"W/L {NU_W/4}/{NU_L} lvt, a quarter of an MN1 unit: with BOK high it adds 0.25 f1(VN) to MNB, so C1 sits firmly low (about 0.05 V) in the settled state: no mid-rail NOR input (with 5 replica units and no hysteresis C1/C2 sat at 0.4 to 0.55 V and the NOR drew about 1 uA at ff)"))
+    d.append(nmos("MNBS", "C1", "BOK", "C1H", 0.42, 0.15, "0.42/0.15 nfet_01v8: hysteresis switch, on while BOK is high; off in PD (BOK low)", model="nfet_01v8"))
+    d.append(nmos("MNCH", "C2H", "VNB", "VSS", NO_W / 2, NO_L * 2,
+                  f"W/L {NO_W/2}/{NO_L*2} nfet_01v8 = a quarter of MN5's W/L: adds 0.25 of the IBP-path copy to MNC while BOK is high", model="nfet_01v8"))
+    d.append(nmos("MNCS", "C2", "BOK", "C2H", 0.42, 0.15, "0.42/0.15 nfet_01v8: hysteresis switch, on while BOK is high", model="nfet_01v8"))
+    # --- headroom check: H high while MN2's drain VP is low (MN2 in triode: supply too low for the core) ---
+    d.append(pmos("MPH", "H", "VP", "VDD", 0.42, 8,
+                  "W/L 0.42/8 pfet_01v8: 1/76 of an MP3 unit (~7 nA at tt, estimate): pulls H up; zero in PD (VP at VDD)"))
+    d.append(nmos(vec("MNH", 2), "H", "VP", "VSS", NU_W, NU_L,
+                  f"2 MN1 units (lvt {NU_W}/{NU_L}) with their gates at VP: sink more than I/76 once VP > VN - n*VT*ln(152) (0.14 to 0.2 V below VN), i.e. MN2's drain well above its source: in 100 us ramps BOK rises at 1.35 V tt, 1.56 V ss, 1.17 V ff (bias_startup). With 1 unit and I/32 the 100 us ramp at ss tripped at 1.59 V, 31 mV under 1.62 V; in PD on (VP at VDD), H low"))
     # --- power-down switches ---
     d.append(pmos("MSP1", "VP", "PDB", "VDD", 0.42, 0.5, "W/L 0.42/0.5 pfet_01v8: PD pulls VP to VDD (PMOS mirrors off); L 0.5: 0.0006 nA/um off"))
     d.append(pmos("MSP3", "VA", "PDB", "VDD", 0.42, 0.5, "0.42/0.5: PD pulls VA to VDD"))
@@ -117,8 +129,7 @@ def devices():
     def inv(nm, a, y, why):
         d.append(pmos(nm + "P", y, a, "VDD", LOG_PW, LOG_PL, why))
         d.append(nmos(nm + "N", y, a, "VSS", LOG_NW, LOG_NL, "logic NMOS 0.42/0.15", model="nfet_01v8"))
-    def nor(nm, ins, y, why):
-        top = "VDD"
+    def nor(nm, ins, y, why, top="VDD"):
         for k, a in enumerate(ins):
             mid = y if k == len(ins) - 1 else f"{nm}_{k}"
             d.append(pmos(f"{nm}P{k}", mid, a, top, LOG_PW, LOG_PL, why if k == 0 else "NOR series PMOS"))
@@ -129,7 +140,11 @@ def devices():
     inv("MI1", "S", "SN", "inverter S -> SN")
     inv("MI2", "SN", "S2", "inverter SN -> S2 (clean S)")
     nor("MG", ["SN", "PD"], "ST", "NOR(SN,PD) -> ST = S and not PD")
-    nor("MH", ["S2", "C1", "C2", "PD"], "X", "NOR4(S2,C1,C2,PD) -> X: ok when started, both detectors low, not PD")
+    d.append(pmos("MPX", "XT", "VP", "VDD", 2, PU_L,
+                  f"W/L 2/{PU_L} pfet_01v8, a quarter of an MP3 unit (~0.12 uA at tt, estimate): current source feeding the NOR5 pull-up, so X rises only while the reference current flows (no rise at all with VP at VDD: reference off, PD, low VDD) and slowly (MCX): BOK rises 0.4 to 0.7 us after PD falls (bias_startup, tt/ss/ff), after the currents have passed 80%; zero current once X is high or the NOR is off"))
+    d.append(nmos("MCX", "VSS", "X", "VSS", 4, 4,
+                  "W/L 4/4 nfet_01v8 as a capacitor (~0.13 pF) on X: with MPX's current, X rises in a few hundred ns (the delay of BOK after the detectors pass); the NOR NMOS discharge it in ns", model="nfet_01v8"))
+    nor("MH", ["S2", "C1", "C2", "H", "PD"], "X", "NOR5(S2,C1,C2,H,PD) -> X: ok when started, both detectors low, headroom ok, not PD; PMOS 0.42/0.5 in series under the MPX current source", top="XT")
     inv("MI3", "X", "XB", "inverter X -> XB")
     inv("MO", "XB", "BOK", "BOK output inverter, drives one sky130_fd_sc_hd input (~2 fF)")
     return d

@@ -1,1 +1,1 @@
-.param n=334
+.param n=0 rsw=10k

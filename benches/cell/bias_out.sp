@@ -8,11 +8,21 @@ XLN ibn_d ibn_d 0 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=1
 VP_m ibp_d ibp 0
 XLP ibp_d ibp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1
 XB pd ibn ibp bok vdd 0 papavol_bias
+.option savecurrents
 .control
 set num_threads=1
 op
 let x=-i(vdd)*1e6
 echo "idd_ua = $&x"
+* start-up latch once running: S low, Q at VDD, so the S pull-up MSU (gate Q) is off; its current:
+let x=v(xb.s)
+echo "startup_s_v = $&x"
+let x=v(vdd)-v(xb.q)
+echo "startup_vdd_minus_q_v = $&x"
+let x=@m.xb.xmsu1.msky130_fd_pr__pfet_01v8_lvt[id]*1e12
+echo "startup_msu_pa = $&x"
+let x=v(bok)/v(vdd)
+echo "bok_over_vdd = $&x"
 dc VN_m -0.15 0.15 0.15
 let i=vn_m#branch
 let v=v(ibn)

@@ -24,5 +24,11 @@ let x=v(xb.vp)
 echo "pd_vp_v = $&x"
 let x=v(xb.vn)
 echo "pd_vn_v = $&x"
+let x=v(xb.s)
+echo "pd_startup_s_v = $&x"
+let x=v(xb.q)
+echo "pd_startup_q_v = $&x"
+let x=v(xb.vnb)
+echo "pd_vnb_v = $&x"
 .endc
 .end

@@ -42,6 +42,7 @@ CC bokc 0 2f
 .control
 set num_threads=1
 save vdda vddb vddc boka bokb bokc pdc vna#branch vpa#branch vnb#branch vpb#branch vnc#branch vpc#branch
++ xa.c1 xa.c2 xa.h xa.s xb.c1 xb.c2 xb.h xb.s xc.c1 xc.c2 xc.h xc.s
 tran 5n 140u 0 20n
 let n=length(time)
 let tpd=20u
@@ -54,6 +55,17 @@ let x=fin*1e6
 echo "a_ibn_final_ua = $&x"
 let x=fip*1e6
 echo "a_ibp_final_ua = $&x"
+let x=v(boka)[n-1]/v(vdda)[n-1]
+echo "a_bok_final_over_vdd = $&x"
+* detector inputs of the BOK NOR at the end (low = ok): C1, C2, headroom H, start-up S
+let x=v(xa.c1)[n-1]
+echo "a_c1_final_v = $&x"
+let x=v(xa.c2)[n-1]
+echo "a_c2_final_v = $&x"
+let x=v(xa.h)[n-1]
+echo "a_h_final_v = $&x"
+let x=v(xa.s)[n-1]
+echo "a_s_final_v = $&x"
 let rn=in/fin
 let rp=ip/fip
 let rmin=rn-(rn-rp)*(rn gt rp)
@@ -71,6 +83,10 @@ if tbok < 1
   echo "a_vdd_at_bok_v = $&vb_a"
   meas tran rb_a find rmin at=$&tbok
   echo "a_min_ratio_at_bok = $&rb_a"
+* highest BOK voltage up to 20 ns before its rise (low = BOK held low while VDD ramps)
+  let bb=v(boka)*(time lt tbok-20n)
+  let x=vecmax(bb)
+  echo "a_bok_max_before_rise_v = $&x"
 end
 let tsn=vecmax((abs(rn-1) gt 0.01)*time)
 let tsp=vecmax((abs(rp-1) gt 0.01)*time)
@@ -91,6 +107,17 @@ let x=fin*1e6
 echo "b_ibn_final_ua = $&x"
 let x=fip*1e6
 echo "b_ibp_final_ua = $&x"
+let x=v(bokb)[n-1]/v(vddb)[n-1]
+echo "b_bok_final_over_vdd = $&x"
+* detector inputs of the BOK NOR at the end (low = ok): C1, C2, headroom H, start-up S
+let x=v(xb.c1)[n-1]
+echo "b_c1_final_v = $&x"
+let x=v(xb.c2)[n-1]
+echo "b_c2_final_v = $&x"
+let x=v(xb.h)[n-1]
+echo "b_h_final_v = $&x"
+let x=v(xb.s)[n-1]
+echo "b_s_final_v = $&x"
 let rn=in/fin
 let rp=ip/fip
 let rmin=rn-(rn-rp)*(rn gt rp)
@@ -108,6 +135,10 @@ if tbok < 1
   echo "b_vdd_at_bok_v = $&vb_b"
   meas tran rb_b find rmin at=$&tbok
   echo "b_min_ratio_at_bok = $&rb_b"
+* highest BOK voltage up to 20 ns before its rise (low = BOK held low while VDD ramps)
+  let bb=v(bokb)*(time lt tbok-20n)
+  let x=vecmax(bb)
+  echo "b_bok_max_before_rise_v = $&x"
 end
 let tsn=vecmax((abs(rn-1) gt 0.01)*time)
 let tsp=vecmax((abs(rp-1) gt 0.01)*time)
@@ -128,6 +159,17 @@ let x=fin*1e6
 echo "c_ibn_final_ua = $&x"
 let x=fip*1e6
 echo "c_ibp_final_ua = $&x"
+let x=v(bokc)[n-1]/v(vddc)[n-1]
+echo "c_bok_final_over_vdd = $&x"
+* detector inputs of the BOK NOR at the end (low = ok): C1, C2, headroom H, start-up S
+let x=v(xc.c1)[n-1]
+echo "c_c1_final_v = $&x"
+let x=v(xc.c2)[n-1]
+echo "c_c2_final_v = $&x"
+let x=v(xc.h)[n-1]
+echo "c_h_final_v = $&x"
+let x=v(xc.s)[n-1]
+echo "c_s_final_v = $&x"
 let rn=in/fin
 let rp=ip/fip
 let rmin=rn-(rn-rp)*(rn gt rp)
