@@ -8,8 +8,11 @@ Papavol THD: 1 kHz, 0 dB, 2 Vpp differential out into 10 kOhm || 20 pF (papavol_
 .include ../spice/papavol_core.spice
 
 .subckt thd_ideal_amp VIP VIN OUTP OUTN VDD VSS
-* ideal fully differential amplifier: 1e6 differential gain, output common mode held at VDD/2
-ed d 0 VIP VIN 1e6
+* ideal fully differential amplifier: a single-pole integrator, 1e9 DC gain and 10 MHz gain-bandwidth
+* (1 S into 15.9 nF), outputs at VDD/2 -+ half of it
+gd 0 d VIP VIN 1
+cd d 0 15.9n
+rd d 0 1e9
 bp OUTP 0 v = v(VDD)/2 + v(d)/2
 bn OUTN 0 v = v(VDD)/2 - v(d)/2
 .ends thd_ideal_amp

@@ -25,7 +25,7 @@ P = dict(
     CCT=36, CCB=36, CF=27,
     # CMFB sense resistors (res_high_po W 0.35 length)
     LRCM=200,
-    WSH_N=10, WSH_P=20, WCPD=0.42, LCPD=0.7, WCM=2, LCM=2, WPS=160, CCM=12, WPK=160, WNK=40, LK=2, LCND=3.5, WNS=36, LNS=2, LPS=1,
+    WSH_N=10, WSH_P=20, WCPD=0.42, LCPD=0.7, WCM=2, LCM=2, WPS=320, CCM=12, WPK=160, WNK=40, LK=2, LCND=3.5, WNS=36, LNS=2, RNS_L=0, RNSD_L=32, ICM=12, LPS=2,
 )
 for a in sys.argv[1:]:
     k, v = a.split("=")
@@ -59,12 +59,18 @@ fet("n", "MNB", "IBN", "IBN", "VSS", "VSS", 6, 2, "IBN diode: 4 uA at Vov ~0.1 V
 fet("n", "MNB_PD", "IBN", "PD", "VSS", "VSS", 1, 0.5, "PD: NMOS bias gate to VSS")
 fet("p", "MPB", "IBP", "IBP", "VDD", "VDD", 12, 2, "IBP diode: 4 uA at Vov ~0.15 V; unit of all PMOS sources")
 fet("p", "MPB_PD", "IBP", "PDB", "VDD", "VDD", 1, 0.5, "PD: PMOS bias gate to VDD")
+# folding-sink bias: own diode with 6x the sinks' degeneration resistance
+if P["RNS_L"] > 0:
+    fet("p", "MPNSB", "NSB", "IBP", "VDD", "VDD", 12, 2, "4 uA into the folding-sink diode")
+    fet("n", "MNSD", "NSB", "NSB", "NSD", "VSS", P["WNS"] / 6, P["LNS"], "folding-sink diode, 1/6 of MNS")
+    res("RNSD", "NSD", "VSS", "VSS", P["RNSD_L"], "6x the sink degeneration (1:6 degenerated mirror)")
+    fet("n", "MNSB_PD", "NSB", "PD", "VSS", "VSS", 1, 0.5, "PD: folding-sink gate to VSS")
 # cascode gate biases
 fet("n", "MNCPS", "VCP", "IBN", "VSS", "VSS", 3, 2, "2 uA into the VCP diode")
-fet("pl", "MCPD", "VCP", "VCP", "VDD", "VDD", P["WCPD"], P["LCPD"], "VCP diode (lvt like MPK) at low density: folding source Vsd ~0.3 V")
+fet("pl", "MCPD", "VCP", "VCP", "VDD", "VDD", P["WCPD"], P["LCPD"], "VCP diode (lvt like MPK) at low density: folding source Vsd ~0.14-0.17 V, p cascode saturated at ff")
 fet("p", "MCP_PD", "VCP", "PDB", "VDD", "VDD", 1, 0.5, "PD: VCP to VDD")
 fet("p", "MPCNS", "VCN", "IBP", "VDD", "VDD", 6, 2, "2 uA into the VCN diode")
-fet("n", "MCND", "VCN", "VCN", "VSS", "VSS", 0.42, P["LCND"], "VCN diode at ~1/9 the cascode density: folding sink Vds ~0.25 V")
+fet("n", "MCND", "VCN", "VCN", "VSS", "VSS", 0.42, P["LCND"], "VCN diode at low density: folding sink Vds ~0.26-0.28 V")
 fet("n", "MCN_PD", "VCN", "PD", "VSS", "VSS", 1, 0.5, "PD: VCN to VSS")
 # ladder: VDD/2 reference and current-switch references
 fet("p", "MPLAD", "LT", "PD", "VDD", "VDD", 2, 0.5, "ladder enable: off in PD (std pfet L 0.5, low leakage)")
@@ -110,10 +116,14 @@ fet("p", "MPSW_PD", "PSW", "PDB", "VDD", "VDD", 1, 0.5, "PD: mirror gate to VDD"
 # ---------------------------------------------------------------- summing + output, per side ---
 for s in ("P", "N"):
     out = "OUT" + s
-    fet("p", "MPS_" + s, "FT_" + s, "CMC", "VDD", "VDD", P["WPS"], P["LPS"], "folding source 24 uA (2I + cascode), CMFB-controlled: range 0..48 uA")
-    fet("pl", "MPK_" + s, "A_" + s, "VCP", "FT_" + s, "VDD", P["WPK"], P["LK"], "p cascode, lvt: leaves room at ss for FT (folding source Vsd ~0.3 V)")
-    fet("n", "MNS_" + s, "FB_" + s, "IBN", "VSS", "VSS", P["WNS"], P["LNS"], "folding sink 24 uA (6 units): 2I plus the cascode current (R7)")
-    fet("n", "MNK_" + s, "B_" + s, "VCN", "FB_" + s, "VSS", P["WNK"], P["LK"], "n cascode; L 1 for output resistance")
+    fet("p", "MPS_" + s, "FT_" + s, "CMC", "VDD", "VDD", P["WPS"], P["LPS"], "folding source 24 uA (2I + cascode), CMFB-controlled: range 0..48 uA; W 320 L 2 for offset (its gm is 3x the input gm) and output resistance")
+    fet("pl", "MPK_" + s, "A_" + s, "VCP", "FT_" + s, "VDD", P["WPK"], P["LK"], "p cascode lvt W 160 L 2: low Vsg and Vdsat keep it saturated at ff (A node near VDD), L 2 for gain")
+    if P["RNS_L"] > 0:
+        fet("n", "MNS_" + s, "FB_" + s, "NSB", "NS_" + s, "VSS", P["WNS"], P["LNS"], "folding sink 24 uA (6x its degenerated diode MNSD): 2I plus the cascode current (R7)")
+        res("RNS_" + s, "NS_" + s, "VSS", "VSS", P["RNS_L"], "folding-sink degeneration ~5 kOhm (gm*R ~2): cuts the sink's flicker noise and Vt-mismatch share by ~3x; W 2.85 for matching", 2.85)
+    else:
+        fet("n", "MNS_" + s, "FB_" + s, "IBN", "VSS", "VSS", P["WNS"], P["LNS"], "folding sink 24 uA (6 units of the IBN diode): 2I plus the cascode current (R7)")
+    fet("n", "MNK_" + s, "B_" + s, "VCN", "FB_" + s, "VSS", P["WNK"], P["LK"], "n cascode W 40 L 2: output resistance (DC gain)")
     fet("pl", "MPAB_" + s, "B_" + s, "VABP", "A_" + s, "A_" + s, P["WPAB"], P["LPAB"], "class-AB control (floating current source) p half; lvt L 1: VDD across it in PD (1.2 nA/um); own n-well, body to source (low Vt for the ss stack)")
     fet("nl", "MNAB_" + s, "A_" + s, "VABN", "B_" + s, "B_" + s, P["WNAB"], P["LNAB"], "class-AB control n half; deep n-well, body to source (low Vt for the ss stack)")
     fet("pl", "MPO_" + s, out, "A_" + s, "VDD", "VDD", P["WPO"], P["LPO"], "output PMOS: lvt L 1 (1.2 nA/um leakage at ff); >150 uA at ss")
@@ -141,11 +151,11 @@ res("RCM_N", "OUTN", "CMS", "VSS", P["LRCM"], "CM sense resistor")
 if P["CCM"] > 0:
     mim("CCM_P", "OUTP", "CMS", P["CCM"], P["CCM"], "CM sense feed-forward capacitor: phase lead in the CM loop")
     mim("CCM_N", "OUTN", "CMS", P["CCM"], P["CCM"], "CM sense feed-forward capacitor")
-fet("nl", "MCM1", "CMC", "CMS", "TCM", "VSS", P["WCM"], P["LCM"], "CMFB pair (CM sense side)")
+fet("nl", "MCM1", "CMC", "CMS", "TCM", "VSS", P["WCM"], P["LCM"], "CMFB pair (CM sense side); small W/L: low CM-loop gain for stability in mute at ff")
 fet("nl", "MCM2", "CMD", "VCMREF", "TCM", "VSS", P["WCM"], P["LCM"], "CMFB pair (VDD/2 reference side)")
-fet("n", "MCMT", "TCM", "IBN", "VSS", "VSS", 9, 2, "CMFB tail 6 uA")
-fet("p", "MCD1", "CMC", "CMC", "VDD", "VDD", P["WPS"] / 8, P["LPS"], "CMFB diode; folding sources are 8x: 0..48 uA = +-3I per side")
-fet("p", "MCD2", "CMD", "CMD", "VDD", "VDD", P["WPS"] / 8, P["LPS"], "CMFB dummy load")
+fet("n", "MCMT", "TCM", "IBN", "VSS", "VSS", 1.5 * P["ICM"], 2, "CMFB tail %g uA" % P["ICM"])
+fet("p", "MCD1", "CMC", "CMC", "VDD", "VDD", P["WPS"] * P["ICM"] / 48, P["LPS"], "CMFB diode; folding sources are 48/ICM = 4x its size: 0..48 uA = +-3I per side around 24 uA")
+fet("p", "MCD2", "CMD", "CMD", "VDD", "VDD", P["WPS"] * P["ICM"] / 48, P["LPS"], "CMFB dummy load")
 fet("p", "MCMC_PD", "CMC", "PDB", "VDD", "VDD", 1, 0.5, "PD: CMC to VDD")
 fet("p", "MCMD_PD", "CMD", "PDB", "VDD", "VDD", 1, 0.5, "PD: CMD to VDD")
 

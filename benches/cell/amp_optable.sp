@@ -110,7 +110,7 @@ let vth_=@m.x1.xdut.xmcpd.msky130_fd_pr__pfet_01v8_lvt[vth]
 let vdsat_=@m.x1.xdut.xmcpd.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let gm_=@m.x1.xdut.xmcpd.msky130_fd_pr__pfet_01v8_lvt[gm]
 let gds_=@m.x1.xdut.xmcpd.msky130_fd_pr__pfet_01v8_lvt[gds]
-echo "MCPD      pfet_01v8_lvt  W=0.42  L=1.5  id=$&id_ vgs=$&vgs_ vds=$&vds_ vth=$&vth_ vdsat=$&vdsat_ gm=$&gm_ gds=$&gds_"
+echo "MCPD      pfet_01v8_lvt  W=0.42  L=0.7  id=$&id_ vgs=$&vgs_ vds=$&vds_ vth=$&vth_ vdsat=$&vdsat_ gm=$&gm_ gds=$&gds_"
 let id_=@m.x1.xdut.xmcp_pd.msky130_fd_pr__pfet_01v8[id]
 let vgs_=@m.x1.xdut.xmcp_pd.msky130_fd_pr__pfet_01v8[vgs]
 let vds_=@m.x1.xdut.xmcp_pd.msky130_fd_pr__pfet_01v8[vds]
@@ -134,7 +134,7 @@ let vth_=@m.x1.xdut.xmcnd.msky130_fd_pr__nfet_01v8[vth]
 let vdsat_=@m.x1.xdut.xmcnd.msky130_fd_pr__nfet_01v8[vdsat]
 let gm_=@m.x1.xdut.xmcnd.msky130_fd_pr__nfet_01v8[gm]
 let gds_=@m.x1.xdut.xmcnd.msky130_fd_pr__nfet_01v8[gds]
-echo "MCND      nfet_01v8      W=0.42  L=4    id=$&id_ vgs=$&vgs_ vds=$&vds_ vth=$&vth_ vdsat=$&vdsat_ gm=$&gm_ gds=$&gds_"
+echo "MCND      nfet_01v8      W=0.42  L=3.5  id=$&id_ vgs=$&vgs_ vds=$&vds_ vth=$&vth_ vdsat=$&vdsat_ gm=$&gm_ gds=$&gds_"
 let id_=@m.x1.xdut.xmcn_pd.msky130_fd_pr__nfet_01v8[id]
 let vgs_=@m.x1.xdut.xmcn_pd.msky130_fd_pr__nfet_01v8[vgs]
 let vds_=@m.x1.xdut.xmcn_pd.msky130_fd_pr__nfet_01v8[vds]
@@ -334,7 +334,7 @@ let vth_=@m.x1.xdut.xmps_p.msky130_fd_pr__pfet_01v8[vth]
 let vdsat_=@m.x1.xdut.xmps_p.msky130_fd_pr__pfet_01v8[vdsat]
 let gm_=@m.x1.xdut.xmps_p.msky130_fd_pr__pfet_01v8[gm]
 let gds_=@m.x1.xdut.xmps_p.msky130_fd_pr__pfet_01v8[gds]
-echo "MPS_P     pfet_01v8      W=60    L=1    id=$&id_ vgs=$&vgs_ vds=$&vds_ vth=$&vth_ vdsat=$&vdsat_ gm=$&gm_ gds=$&gds_"
+echo "MPS_P     pfet_01v8      W=320   L=2    id=$&id_ vgs=$&vgs_ vds=$&vds_ vth=$&vth_ vdsat=$&vdsat_ gm=$&gm_ gds=$&gds_"
 let id_=@m.x1.xdut.xmpk_p.msky130_fd_pr__pfet_01v8_lvt[id]
 let vgs_=@m.x1.xdut.xmpk_p.msky130_fd_pr__pfet_01v8_lvt[vgs]
 let vds_=@m.x1.xdut.xmpk_p.msky130_fd_pr__pfet_01v8_lvt[vds]
@@ -342,7 +342,7 @@ let vth_=@m.x1.xdut.xmpk_p.msky130_fd_pr__pfet_01v8_lvt[vth]
 let vdsat_=@m.x1.xdut.xmpk_p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let gm_=@m.x1.xdut.xmpk_p.msky130_fd_pr__pfet_01v8_lvt[gm]
 let gds_=@m.x1.xdut.xmpk_p.msky130_fd_pr__pfet_01v8_lvt[gds]
-echo "MPK_P     pfet_01v8_lvt  W=40    L=1    id=$&id_ vgs=$&vgs_ vds=$&vds_ vth=$&vth_ vdsat=$&vdsat_ gm=$&gm_ gds=$&gds_"
+echo "MPK_P     pfet_01v8_lvt  W=160   L=2    id=$&id_ vgs=$&vgs_ vds=$&vds_ vth=$&vth_ vdsat=$&vdsat_ gm=$&gm_ gds=$&gds_"
 let id_=@m.x1.xdut.xmns_p.msky130_fd_pr__nfet_01v8[id]
 let vgs_=@m.x1.xdut.xmns_p.msky130_fd_pr__nfet_01v8[vgs]
 let vds_=@m.x1.xdut.xmns_p.msky130_fd_pr__nfet_01v8[vds]
@@ -358,7 +358,7 @@ let vth_=@m.x1.xdut.xmnk_p.msky130_fd_pr__nfet_01v8[vth]
 let vdsat_=@m.x1.xdut.xmnk_p.msky130_fd_pr__nfet_01v8[vdsat]
 let gm_=@m.x1.xdut.xmnk_p.msky130_fd_pr__nfet_01v8[gm]
 let gds_=@m.x1.xdut.xmnk_p.msky130_fd_pr__nfet_01v8[gds]
-echo "MNK_P     nfet_01v8      W=20    L=1    id=$&id_ vgs=$&vgs_ vds=$&vds_ vth=$&vth_ vdsat=$&vdsat_ gm=$&gm_ gds=$&gds_"
+echo "MNK_P     nfet_01v8      W=40    L=2    id=$&id_ vgs=$&vgs_ vds=$&vds_ vth=$&vth_ vdsat=$&vdsat_ gm=$&gm_ gds=$&gds_"
 let id_=@m.x1.xdut.xmpab_p.msky130_fd_pr__pfet_01v8_lvt[id]
 let vgs_=@m.x1.xdut.xmpab_p.msky130_fd_pr__pfet_01v8_lvt[vgs]
 let vds_=@m.x1.xdut.xmpab_p.msky130_fd_pr__pfet_01v8_lvt[vds]
@@ -383,14 +383,14 @@ let vdsat_=@m.x1.xdut.xmpo_p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let gm_=@m.x1.xdut.xmpo_p.msky130_fd_pr__pfet_01v8_lvt[gm]
 let gds_=@m.x1.xdut.xmpo_p.msky130_fd_pr__pfet_01v8_lvt[gds]
 echo "MPO_P     pfet_01v8_lvt  W=24    L=1    id=$&id_ vgs=$&vgs_ vds=$&vds_ vth=$&vth_ vdsat=$&vdsat_ gm=$&gm_ gds=$&gds_"
-let id_=@m.x1.xdut.xmno_p.msky130_fd_pr__nfet_01v8[id]
-let vgs_=@m.x1.xdut.xmno_p.msky130_fd_pr__nfet_01v8[vgs]
-let vds_=@m.x1.xdut.xmno_p.msky130_fd_pr__nfet_01v8[vds]
-let vth_=@m.x1.xdut.xmno_p.msky130_fd_pr__nfet_01v8[vth]
-let vdsat_=@m.x1.xdut.xmno_p.msky130_fd_pr__nfet_01v8[vdsat]
-let gm_=@m.x1.xdut.xmno_p.msky130_fd_pr__nfet_01v8[gm]
-let gds_=@m.x1.xdut.xmno_p.msky130_fd_pr__nfet_01v8[gds]
-echo "MNO_P     nfet_01v8      W=10    L=0.5  id=$&id_ vgs=$&vgs_ vds=$&vds_ vth=$&vth_ vdsat=$&vdsat_ gm=$&gm_ gds=$&gds_"
+let id_=@m.x1.xdut.xmno_p.msky130_fd_pr__nfet_01v8_lvt[id]
+let vgs_=@m.x1.xdut.xmno_p.msky130_fd_pr__nfet_01v8_lvt[vgs]
+let vds_=@m.x1.xdut.xmno_p.msky130_fd_pr__nfet_01v8_lvt[vds]
+let vth_=@m.x1.xdut.xmno_p.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vdsat_=@m.x1.xdut.xmno_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let gm_=@m.x1.xdut.xmno_p.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gds_=@m.x1.xdut.xmno_p.msky130_fd_pr__nfet_01v8_lvt[gds]
+echo "MNO_P     nfet_01v8_lvt  W=10    L=0.5  id=$&id_ vgs=$&vgs_ vds=$&vds_ vth=$&vth_ vdsat=$&vdsat_ gm=$&gm_ gds=$&gds_"
 let id_=@m.x1.xdut.xma_pd_p.msky130_fd_pr__pfet_01v8[id]
 let vgs_=@m.x1.xdut.xma_pd_p.msky130_fd_pr__pfet_01v8[vgs]
 let vds_=@m.x1.xdut.xma_pd_p.msky130_fd_pr__pfet_01v8[vds]
@@ -414,7 +414,7 @@ let vth_=@m.x1.xdut.xmps_n.msky130_fd_pr__pfet_01v8[vth]
 let vdsat_=@m.x1.xdut.xmps_n.msky130_fd_pr__pfet_01v8[vdsat]
 let gm_=@m.x1.xdut.xmps_n.msky130_fd_pr__pfet_01v8[gm]
 let gds_=@m.x1.xdut.xmps_n.msky130_fd_pr__pfet_01v8[gds]
-echo "MPS_N     pfet_01v8      W=60    L=1    id=$&id_ vgs=$&vgs_ vds=$&vds_ vth=$&vth_ vdsat=$&vdsat_ gm=$&gm_ gds=$&gds_"
+echo "MPS_N     pfet_01v8      W=320   L=2    id=$&id_ vgs=$&vgs_ vds=$&vds_ vth=$&vth_ vdsat=$&vdsat_ gm=$&gm_ gds=$&gds_"
 let id_=@m.x1.xdut.xmpk_n.msky130_fd_pr__pfet_01v8_lvt[id]
 let vgs_=@m.x1.xdut.xmpk_n.msky130_fd_pr__pfet_01v8_lvt[vgs]
 let vds_=@m.x1.xdut.xmpk_n.msky130_fd_pr__pfet_01v8_lvt[vds]
@@ -422,7 +422,7 @@ let vth_=@m.x1.xdut.xmpk_n.msky130_fd_pr__pfet_01v8_lvt[vth]
 let vdsat_=@m.x1.xdut.xmpk_n.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let gm_=@m.x1.xdut.xmpk_n.msky130_fd_pr__pfet_01v8_lvt[gm]
 let gds_=@m.x1.xdut.xmpk_n.msky130_fd_pr__pfet_01v8_lvt[gds]
-echo "MPK_N     pfet_01v8_lvt  W=40    L=1    id=$&id_ vgs=$&vgs_ vds=$&vds_ vth=$&vth_ vdsat=$&vdsat_ gm=$&gm_ gds=$&gds_"
+echo "MPK_N     pfet_01v8_lvt  W=160   L=2    id=$&id_ vgs=$&vgs_ vds=$&vds_ vth=$&vth_ vdsat=$&vdsat_ gm=$&gm_ gds=$&gds_"
 let id_=@m.x1.xdut.xmns_n.msky130_fd_pr__nfet_01v8[id]
 let vgs_=@m.x1.xdut.xmns_n.msky130_fd_pr__nfet_01v8[vgs]
 let vds_=@m.x1.xdut.xmns_n.msky130_fd_pr__nfet_01v8[vds]
@@ -438,7 +438,7 @@ let vth_=@m.x1.xdut.xmnk_n.msky130_fd_pr__nfet_01v8[vth]
 let vdsat_=@m.x1.xdut.xmnk_n.msky130_fd_pr__nfet_01v8[vdsat]
 let gm_=@m.x1.xdut.xmnk_n.msky130_fd_pr__nfet_01v8[gm]
 let gds_=@m.x1.xdut.xmnk_n.msky130_fd_pr__nfet_01v8[gds]
-echo "MNK_N     nfet_01v8      W=20    L=1    id=$&id_ vgs=$&vgs_ vds=$&vds_ vth=$&vth_ vdsat=$&vdsat_ gm=$&gm_ gds=$&gds_"
+echo "MNK_N     nfet_01v8      W=40    L=2    id=$&id_ vgs=$&vgs_ vds=$&vds_ vth=$&vth_ vdsat=$&vdsat_ gm=$&gm_ gds=$&gds_"
 let id_=@m.x1.xdut.xmpab_n.msky130_fd_pr__pfet_01v8_lvt[id]
 let vgs_=@m.x1.xdut.xmpab_n.msky130_fd_pr__pfet_01v8_lvt[vgs]
 let vds_=@m.x1.xdut.xmpab_n.msky130_fd_pr__pfet_01v8_lvt[vds]
@@ -463,14 +463,14 @@ let vdsat_=@m.x1.xdut.xmpo_n.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let gm_=@m.x1.xdut.xmpo_n.msky130_fd_pr__pfet_01v8_lvt[gm]
 let gds_=@m.x1.xdut.xmpo_n.msky130_fd_pr__pfet_01v8_lvt[gds]
 echo "MPO_N     pfet_01v8_lvt  W=24    L=1    id=$&id_ vgs=$&vgs_ vds=$&vds_ vth=$&vth_ vdsat=$&vdsat_ gm=$&gm_ gds=$&gds_"
-let id_=@m.x1.xdut.xmno_n.msky130_fd_pr__nfet_01v8[id]
-let vgs_=@m.x1.xdut.xmno_n.msky130_fd_pr__nfet_01v8[vgs]
-let vds_=@m.x1.xdut.xmno_n.msky130_fd_pr__nfet_01v8[vds]
-let vth_=@m.x1.xdut.xmno_n.msky130_fd_pr__nfet_01v8[vth]
-let vdsat_=@m.x1.xdut.xmno_n.msky130_fd_pr__nfet_01v8[vdsat]
-let gm_=@m.x1.xdut.xmno_n.msky130_fd_pr__nfet_01v8[gm]
-let gds_=@m.x1.xdut.xmno_n.msky130_fd_pr__nfet_01v8[gds]
-echo "MNO_N     nfet_01v8      W=10    L=0.5  id=$&id_ vgs=$&vgs_ vds=$&vds_ vth=$&vth_ vdsat=$&vdsat_ gm=$&gm_ gds=$&gds_"
+let id_=@m.x1.xdut.xmno_n.msky130_fd_pr__nfet_01v8_lvt[id]
+let vgs_=@m.x1.xdut.xmno_n.msky130_fd_pr__nfet_01v8_lvt[vgs]
+let vds_=@m.x1.xdut.xmno_n.msky130_fd_pr__nfet_01v8_lvt[vds]
+let vth_=@m.x1.xdut.xmno_n.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vdsat_=@m.x1.xdut.xmno_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let gm_=@m.x1.xdut.xmno_n.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gds_=@m.x1.xdut.xmno_n.msky130_fd_pr__nfet_01v8_lvt[gds]
+echo "MNO_N     nfet_01v8_lvt  W=10    L=0.5  id=$&id_ vgs=$&vgs_ vds=$&vds_ vth=$&vth_ vdsat=$&vdsat_ gm=$&gm_ gds=$&gds_"
 let id_=@m.x1.xdut.xma_pd_n.msky130_fd_pr__pfet_01v8[id]
 let vgs_=@m.x1.xdut.xma_pd_n.msky130_fd_pr__pfet_01v8[vgs]
 let vds_=@m.x1.xdut.xma_pd_n.msky130_fd_pr__pfet_01v8[vds]
@@ -519,14 +519,14 @@ let vdsat_=@m.x1.xdut.xmabp_pd.msky130_fd_pr__pfet_01v8[vdsat]
 let gm_=@m.x1.xdut.xmabp_pd.msky130_fd_pr__pfet_01v8[gm]
 let gds_=@m.x1.xdut.xmabp_pd.msky130_fd_pr__pfet_01v8[gds]
 echo "MABP_PD   pfet_01v8      W=1     L=0.5  id=$&id_ vgs=$&vgs_ vds=$&vds_ vth=$&vth_ vdsat=$&vdsat_ gm=$&gm_ gds=$&gds_"
-let id_=@m.x1.xdut.xmnd1.msky130_fd_pr__nfet_01v8[id]
-let vgs_=@m.x1.xdut.xmnd1.msky130_fd_pr__nfet_01v8[vgs]
-let vds_=@m.x1.xdut.xmnd1.msky130_fd_pr__nfet_01v8[vds]
-let vth_=@m.x1.xdut.xmnd1.msky130_fd_pr__nfet_01v8[vth]
-let vdsat_=@m.x1.xdut.xmnd1.msky130_fd_pr__nfet_01v8[vdsat]
-let gm_=@m.x1.xdut.xmnd1.msky130_fd_pr__nfet_01v8[gm]
-let gds_=@m.x1.xdut.xmnd1.msky130_fd_pr__nfet_01v8[gds]
-echo "MND1      nfet_01v8      W=1.3333 L=0.5  id=$&id_ vgs=$&vgs_ vds=$&vds_ vth=$&vth_ vdsat=$&vdsat_ gm=$&gm_ gds=$&gds_"
+let id_=@m.x1.xdut.xmnd1.msky130_fd_pr__nfet_01v8_lvt[id]
+let vgs_=@m.x1.xdut.xmnd1.msky130_fd_pr__nfet_01v8_lvt[vgs]
+let vds_=@m.x1.xdut.xmnd1.msky130_fd_pr__nfet_01v8_lvt[vds]
+let vth_=@m.x1.xdut.xmnd1.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vdsat_=@m.x1.xdut.xmnd1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let gm_=@m.x1.xdut.xmnd1.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gds_=@m.x1.xdut.xmnd1.msky130_fd_pr__nfet_01v8_lvt[gds]
+echo "MND1      nfet_01v8_lvt  W=1.3333 L=0.5  id=$&id_ vgs=$&vgs_ vds=$&vds_ vth=$&vth_ vdsat=$&vdsat_ gm=$&gm_ gds=$&gds_"
 let id_=@m.x1.xdut.xmnd2.msky130_fd_pr__nfet_01v8_lvt[id]
 let vgs_=@m.x1.xdut.xmnd2.msky130_fd_pr__nfet_01v8_lvt[vgs]
 let vds_=@m.x1.xdut.xmnd2.msky130_fd_pr__nfet_01v8_lvt[vds]
@@ -558,7 +558,7 @@ let vth_=@m.x1.xdut.xmcm1.msky130_fd_pr__nfet_01v8_lvt[vth]
 let vdsat_=@m.x1.xdut.xmcm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let gm_=@m.x1.xdut.xmcm1.msky130_fd_pr__nfet_01v8_lvt[gm]
 let gds_=@m.x1.xdut.xmcm1.msky130_fd_pr__nfet_01v8_lvt[gds]
-echo "MCM1      nfet_01v8_lvt  W=10    L=1    id=$&id_ vgs=$&vgs_ vds=$&vds_ vth=$&vth_ vdsat=$&vdsat_ gm=$&gm_ gds=$&gds_"
+echo "MCM1      nfet_01v8_lvt  W=2     L=2    id=$&id_ vgs=$&vgs_ vds=$&vds_ vth=$&vth_ vdsat=$&vdsat_ gm=$&gm_ gds=$&gds_"
 let id_=@m.x1.xdut.xmcm2.msky130_fd_pr__nfet_01v8_lvt[id]
 let vgs_=@m.x1.xdut.xmcm2.msky130_fd_pr__nfet_01v8_lvt[vgs]
 let vds_=@m.x1.xdut.xmcm2.msky130_fd_pr__nfet_01v8_lvt[vds]
@@ -566,7 +566,7 @@ let vth_=@m.x1.xdut.xmcm2.msky130_fd_pr__nfet_01v8_lvt[vth]
 let vdsat_=@m.x1.xdut.xmcm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let gm_=@m.x1.xdut.xmcm2.msky130_fd_pr__nfet_01v8_lvt[gm]
 let gds_=@m.x1.xdut.xmcm2.msky130_fd_pr__nfet_01v8_lvt[gds]
-echo "MCM2      nfet_01v8_lvt  W=10    L=1    id=$&id_ vgs=$&vgs_ vds=$&vds_ vth=$&vth_ vdsat=$&vdsat_ gm=$&gm_ gds=$&gds_"
+echo "MCM2      nfet_01v8_lvt  W=2     L=2    id=$&id_ vgs=$&vgs_ vds=$&vds_ vth=$&vth_ vdsat=$&vdsat_ gm=$&gm_ gds=$&gds_"
 let id_=@m.x1.xdut.xmcmt.msky130_fd_pr__nfet_01v8[id]
 let vgs_=@m.x1.xdut.xmcmt.msky130_fd_pr__nfet_01v8[vgs]
 let vds_=@m.x1.xdut.xmcmt.msky130_fd_pr__nfet_01v8[vds]
@@ -574,7 +574,7 @@ let vth_=@m.x1.xdut.xmcmt.msky130_fd_pr__nfet_01v8[vth]
 let vdsat_=@m.x1.xdut.xmcmt.msky130_fd_pr__nfet_01v8[vdsat]
 let gm_=@m.x1.xdut.xmcmt.msky130_fd_pr__nfet_01v8[gm]
 let gds_=@m.x1.xdut.xmcmt.msky130_fd_pr__nfet_01v8[gds]
-echo "MCMT      nfet_01v8      W=9     L=2    id=$&id_ vgs=$&vgs_ vds=$&vds_ vth=$&vth_ vdsat=$&vdsat_ gm=$&gm_ gds=$&gds_"
+echo "MCMT      nfet_01v8      W=18    L=2    id=$&id_ vgs=$&vgs_ vds=$&vds_ vth=$&vth_ vdsat=$&vdsat_ gm=$&gm_ gds=$&gds_"
 let id_=@m.x1.xdut.xmcd1.msky130_fd_pr__pfet_01v8[id]
 let vgs_=@m.x1.xdut.xmcd1.msky130_fd_pr__pfet_01v8[vgs]
 let vds_=@m.x1.xdut.xmcd1.msky130_fd_pr__pfet_01v8[vds]
@@ -582,7 +582,7 @@ let vth_=@m.x1.xdut.xmcd1.msky130_fd_pr__pfet_01v8[vth]
 let vdsat_=@m.x1.xdut.xmcd1.msky130_fd_pr__pfet_01v8[vdsat]
 let gm_=@m.x1.xdut.xmcd1.msky130_fd_pr__pfet_01v8[gm]
 let gds_=@m.x1.xdut.xmcd1.msky130_fd_pr__pfet_01v8[gds]
-echo "MCD1      pfet_01v8      W=7.5   L=1    id=$&id_ vgs=$&vgs_ vds=$&vds_ vth=$&vth_ vdsat=$&vdsat_ gm=$&gm_ gds=$&gds_"
+echo "MCD1      pfet_01v8      W=80    L=2    id=$&id_ vgs=$&vgs_ vds=$&vds_ vth=$&vth_ vdsat=$&vdsat_ gm=$&gm_ gds=$&gds_"
 let id_=@m.x1.xdut.xmcd2.msky130_fd_pr__pfet_01v8[id]
 let vgs_=@m.x1.xdut.xmcd2.msky130_fd_pr__pfet_01v8[vgs]
 let vds_=@m.x1.xdut.xmcd2.msky130_fd_pr__pfet_01v8[vds]
@@ -590,7 +590,7 @@ let vth_=@m.x1.xdut.xmcd2.msky130_fd_pr__pfet_01v8[vth]
 let vdsat_=@m.x1.xdut.xmcd2.msky130_fd_pr__pfet_01v8[vdsat]
 let gm_=@m.x1.xdut.xmcd2.msky130_fd_pr__pfet_01v8[gm]
 let gds_=@m.x1.xdut.xmcd2.msky130_fd_pr__pfet_01v8[gds]
-echo "MCD2      pfet_01v8      W=7.5   L=1    id=$&id_ vgs=$&vgs_ vds=$&vds_ vth=$&vth_ vdsat=$&vdsat_ gm=$&gm_ gds=$&gds_"
+echo "MCD2      pfet_01v8      W=80    L=2    id=$&id_ vgs=$&vgs_ vds=$&vds_ vth=$&vth_ vdsat=$&vdsat_ gm=$&gm_ gds=$&gds_"
 let id_=@m.x1.xdut.xmcmc_pd.msky130_fd_pr__pfet_01v8[id]
 let vgs_=@m.x1.xdut.xmcmc_pd.msky130_fd_pr__pfet_01v8[vgs]
 let vds_=@m.x1.xdut.xmcmc_pd.msky130_fd_pr__pfet_01v8[vds]

@@ -12,6 +12,17 @@ sed -e 's/^\.subckt papavol_amp \(.*\)$/.subckt papavol_amp_brk \1 VIPG VING/' \
     build/netlist/papavol_amp.spice > build/netlist/papavol_amp_brk.spice
 fi
 tmp=$(mktemp /tmp/amp_run.XXXXXX.sp)
+if [ "$deck" = amp_offset ]; then
+  sumsq=0; n=0
+  for seed in 11 12 13 14 15 16 17 18; do
+    sed -e "s#/tmp/papavol_corners/tt.spice#/tmp/papavol_corners/$corner.spice#" -e "s/^.options seed=.*/.options seed=$seed/" benches/cell/$deck.sp > $tmp
+    v=$(ngspice -b $tmp 2>&1 | grep "^vos_in_mv" | awk '{print $3}')
+    echo "seed $seed: vos_in_mv = $v"
+    sumsq=$(python3 -c "print($sumsq + ($v)**2)"); n=$((n+1))
+  done
+  python3 -c "import math; print('vos_in_rms_mv = %.4g' % math.sqrt($sumsq/$n))"
+  rm -f $tmp; exit 0
+fi
 sed "s#/tmp/papavol_corners/tt.spice#/tmp/papavol_corners/$corner.spice#" benches/cell/$deck.sp > $tmp
 ngspice -b $tmp 2>&1
 rm -f $tmp

@@ -27,10 +27,14 @@ set num_threads=1
 save outpa outna outpb outnb xa.mute xb.mute
 tran 20n 80u 0 20n
 let vh = @vdd[dc]
-meas tran cma avg v(outpa)+v(outna) from=78u to=80u
-meas tran cmb avg v(outpb)+v(outnb) from=78u to=80u
-meas tran vda avg v(outpa)-v(outna) from=78u to=80u
-meas tran vdb avg v(outpb)-v(outnb) from=78u to=80u
+let cmav = v(outpa) + v(outna)
+let cmbv = v(outpb) + v(outnb)
+let vdav = v(outpa) - v(outna)
+let vdbv = v(outpb) - v(outnb)
+meas tran cma avg cmav from=78u to=80u
+meas tran cmb avg cmbv from=78u to=80u
+meas tran vda avg vdav from=78u to=80u
+meas tran vdb avg vdbv from=78u to=80u
 meas tran ma avg v(xa.mute) from=78u to=80u
 meas tran mb avg v(xb.mute) from=78u to=80u
 if (ma < vh/2) & (mb < vh/2)
