@@ -8,6 +8,8 @@ Port order (docs/interfaces.md): VIP VIN OUTP OUTN IBN IBP PD SHORT VDD VSS.
 import os, sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# output folder of the .sch/.sym (default xschem/; a scratch folder for trial sizes)
+XDIR = os.environ.get("PAPAVOL_AMP_XDIR", os.path.join(ROOT, "xschem"))
 PORTS = [("VIP", "in"), ("VIN", "in"), ("OUTP", "out"), ("OUTN", "out"), ("IBN", "in"),
          ("IBP", "in"), ("PD", "in"), ("SHORT", "in"), ("VDD", "inout"), ("VSS", "inout")]
 
@@ -65,6 +67,10 @@ if P["RNS_L"] > 0:
     fet("n", "MNSD", "NSB", "NSB", "NSD", "VSS", P["WNS"] / 6, P["LNS"], "folding-sink diode, 1/6 of MNS")
     res("RNSD", "NSD", "VSS", "VSS", P["RNSD_L"], "6x the sink degeneration (1:6 degenerated mirror)")
     fet("n", "MNSB_PD", "NSB", "PD", "VSS", "VSS", 1, 0.5, "PD: folding-sink gate to VSS")
+elif P["LNS"] != 2:
+    fet("p", "MPNSB", "NSB", "IBP", "VDD", "VDD", 12, 2, "4 uA into the folding-sink diode")
+    fet("n", "MNSD", "NSB", "NSB", "VSS", "VSS", P["WNS"] / 6, P["LNS"], "folding-sink diode, 1/6 of MNS at the same L (the sinks are longer than the IBN diode)")
+    fet("n", "MNSB_PD", "NSB", "PD", "VSS", "VSS", 1, 0.5, "PD: folding-sink gate to VSS")
 # cascode gate biases
 fet("n", "MNCPS", "VCP", "IBN", "VSS", "VSS", 3, 2, "2 uA into the VCP diode")
 fet("pl", "MCPD", "VCP", "VCP", "VDD", "VDD", P["WCPD"], P["LCPD"], "VCP diode (lvt like MPK) at low density: folding source Vsd ~0.14-0.17 V, p cascode saturated at ff")
@@ -121,6 +127,8 @@ for s in ("P", "N"):
     if P["RNS_L"] > 0:
         fet("n", "MNS_" + s, "FB_" + s, "NSB", "NS_" + s, "VSS", P["WNS"], P["LNS"], "folding sink 24 uA (6x its degenerated diode MNSD): 2I plus the cascode current (R7)")
         res("RNS_" + s, "NS_" + s, "VSS", "VSS", P["RNS_L"], "folding-sink degeneration ~5 kOhm (gm*R ~2): cuts the sink's flicker noise and Vt-mismatch share by ~3x; W 2.85 for matching", 2.85)
+    elif P["LNS"] != 2:
+        fet("n", "MNS_" + s, "FB_" + s, "NSB", "VSS", "VSS", P["WNS"], P["LNS"], "folding sink 24 uA (6x its diode MNSD): 2I plus the cascode current (R7); L %g for offset and flicker noise (Vt-mismatch share ~1/L at fixed W/L)" % P["LNS"])
     else:
         fet("n", "MNS_" + s, "FB_" + s, "IBN", "VSS", "VSS", P["WNS"], P["LNS"], "folding sink 24 uA (6 units of the IBN diode): 2I plus the cascode current (R7)")
     fet("n", "MNK_" + s, "B_" + s, "VCN", "FB_" + s, "VSS", P["WNK"], P["LK"], "n cascode W 40 L 2: output resistance (DC gain)")
@@ -189,7 +197,7 @@ for k, (sym, name, pins, par, why) in enumerate(devs):
         dx, dy = PINPOS[kind][pin]
         lines.append("C {devices/lab_pin.sym} %d %d 0 %d {name=l%d_%d lab=%s}" % (x + dx, y + dy, 1 if dx > 0 else 0, k, j, net))
     lines.append("T {%s} %d %d 0 0 0.2 0.2 {}" % (why.replace("{", "(").replace("}", ")"), x + 70, y - 40))
-open(os.path.join(ROOT, "xschem", "papavol_amp.sch"), "w").write("\n".join(lines) + "\n")
+open(os.path.join(XDIR, "papavol_amp.sch"), "w").write("\n".join(lines) + "\n")
 
 # symbol: pins in interface order, left (inputs) and right (outputs/supplies)
 sl = ["v {xschem version=3.4.5 file_version=1.2}", "G {}",
@@ -203,5 +211,5 @@ for i, (n, d) in enumerate(PORTS):
     sl.append("B 5 %g %g %g %g {name=%s dir=%s}" % (x - 2.5, yy - 2.5, x + 2.5, yy + 2.5, n, d))
     sl.append("L 4 %d %d %d %d {}" % (x, yy, -120 if left else 120, yy))
     sl.append("T {%s} %d %d 0 %d 0.2 0.2 {}" % (n, -115 if left else 115, yy - 6, 0 if left else 1))
-open(os.path.join(ROOT, "xschem", "papavol_amp.sym"), "w").write("\n".join(sl) + "\n")
+open(os.path.join(XDIR, "papavol_amp.sym"), "w").write("\n".join(sl) + "\n")
 print("wrote %d devices" % len(devs))

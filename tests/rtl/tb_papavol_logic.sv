@@ -12,7 +12,8 @@ module tb_papavol_logic;
     logic [3:0] code; logic mute; logic [9:0] sel;
     papavol_tapdec dec (.CODE(code), .MUTE(mute), .SEL(sel));
     initial begin : tapdec_all
-        bit ok = 1;
+        bit ok;
+        ok = 1;
         for (int m = 0; m < 2; m++)
             for (int c = 0; c < 16; c++) begin
                 code = c; mute = m; #1;
