@@ -16,18 +16,18 @@ PORTS = [("VIP", "in"), ("VIN", "in"), ("OUTP", "out"), ("OUTN", "out"), ("IBN",
 # ---------------------------------------------------------------- sizes (um) -----------------
 P = dict(
     # input pairs (strong/moderate inversion; p pair L 0.5 for headroom at ss)
-    WN=12, LN=2, WP=20, LP=0.5, RDEG_L=31, RDEGP_L=0, RDEG_W=2.85,           # RDEG_L>0: source degeneration (res_high_po W 0.35 L)
+    WN=40, LN=2, WP=120, LP=0.5, RDEG_L=42, RDEGP_L=0, RDEG_W=2.85,           # RDEG_L>0: source degeneration (res_high_po W 0.35 L)
     WSWP=40, WSWN=40,                               # current-switch devices
     # ladder: NLAD units of res_high_po W 0.35, taps (from VSS) for VRN, VCMREF, VRP
     NLAD=40, LLAD=30, TRN=17, TCM=20, TRP=23,
     # output stage
     WPO=24, LPO=1, WNO=10, LNO=0.5,
-    WPAB=24, LPAB=1, WNAB=3.5, LNAB=0.5,
+    WPAB=24, LPAB=1, WNAB=3.5, LNAB=0.5, QAB=24,        # QAB: output device / class-AB replica size ratio x2 (sets the quiescent current)
     # compensation / feedback capacitors (MIM side, um)
     CCT=36, CCB=36, CF=27,
     # CMFB sense resistors (res_high_po W 0.35 length)
     LRCM=200,
-    WSH_N=10, WSH_P=20, WCPD=0.42, LCPD=0.7, WCM=2, LCM=2, WPS=320, CCM=12, WPK=160, WNK=40, LK=2, LCND=3.5, WNS=36, LNS=2, RNS_L=0, RNSD_L=32, ICM=12, LPS=2,
+    WSH_N=10, WSH_P=20, WCPD=0.42, LCPD=0.85, WCM=2, LCM=2, WPS=480, CCM=12, WPK=320, WNK=40, LK=2, LCND=2.6, WNS=144, LNS=8, RNS_L=0, RNSD_L=32, ICM=12, LPS=4,
 )
 for a in sys.argv[1:]:
     k, v = a.split("=")
@@ -73,10 +73,10 @@ elif P["LNS"] != 2:
     fet("n", "MNSB_PD", "NSB", "PD", "VSS", "VSS", 1, 0.5, "PD: folding-sink gate to VSS")
 # cascode gate biases
 fet("n", "MNCPS", "VCP", "IBN", "VSS", "VSS", 3, 2, "2 uA into the VCP diode")
-fet("pl", "MCPD", "VCP", "VCP", "VDD", "VDD", P["WCPD"], P["LCPD"], "VCP diode (lvt like MPK) at low density: folding source Vsd ~0.14-0.17 V, p cascode saturated at ff")
+fet("pl", "MCPD", "VCP", "VCP", "VDD", "VDD", P["WCPD"], P["LCPD"], "VCP diode (lvt like MPK) W/L 0.42/%g at low density: folding source Vsd ~0.2 V (its gds sets the gain with the n pair at 4I, R7), p cascode saturated at ff" % P["LCPD"])
 fet("p", "MCP_PD", "VCP", "PDB", "VDD", "VDD", 1, 0.5, "PD: VCP to VDD")
 fet("p", "MPCNS", "VCN", "IBP", "VDD", "VDD", 6, 2, "2 uA into the VCN diode")
-fet("n", "MCND", "VCN", "VCN", "VSS", "VSS", 0.42, P["LCND"], "VCN diode at low density: folding sink Vds ~0.26-0.28 V")
+fet("n", "MCND", "VCN", "VCN", "VSS", "VSS", 0.42, P["LCND"], "VCN diode W/L 0.42/%g: folding sink Vds ~0.2-0.3 V, leaves the n cascode ~0.1 V above Vdsat at ff (THD, R7)" % P["LCND"])
 fet("n", "MCN_PD", "VCN", "PD", "VSS", "VSS", 1, 0.5, "PD: VCN to VSS")
 # ladder: VDD/2 reference and current-switch references
 fet("p", "MPLAD", "LT", "PD", "VDD", "VDD", 2, 0.5, "ladder enable: off in PD (std pfet L 0.5, low leakage)")
@@ -92,15 +92,15 @@ NS, PS = ("TN", "TP")
 if P["RDEG_L"] > 0:
     NS1, NS2, PS1, PS2 = "SN1", "SN2", "SP1", "SP2"
     wd = P["RDEG_W"]
-    res("RDN1", "SN1", "TN", "VSS", P["RDEG_L"], "n pair source degeneration ~4 kOhm (gm*Rs ~0.35: hand-over bump); W 2.85 for matching (contact-head mismatch)", wd)
+    res("RDN1", "SN1", "TN", "VSS", P["RDEG_L"], "n pair source degeneration ~5 kOhm (gm*Rs ~0.5-0.7: flattens the hand-over bump of the larger pairs); W 2.85 for matching (contact-head mismatch)", wd)
     res("RDN2", "SN2", "TN", "VSS", P["RDEG_L"], "n pair source degeneration", wd)
     res("RDP1", "TP", "SP1", "VSS", P["RDEGP_L"] or P["RDEG_L"], "p pair source degeneration", wd)
     res("RDP2", "TP", "SP2", "VSS", P["RDEGP_L"] or P["RDEG_L"], "p pair source degeneration", wd)
 else:
     NS1 = NS2 = "TN"; PS1 = PS2 = "TP"
-fet("nl", "MN1", "FT_P", "VIP", NS1, NS1, P["WN"], P["LN"], "n pair (in its deep n-well, body to source TN): area for offset, Kn W/L ~ Kp W/L")
+fet("nl", "MN1", "FT_P", "VIP", NS1, NS1, P["WN"], P["LN"], "n pair W/L %g/%g (deep n-well, body to source TN): area for offset (sigma Vt ~0.7 mV), gm balanced with the p pair for gm flatness" % (P["WN"], P["LN"]))
 fet("nl", "MN2", "FT_N", "VIN", NS2, NS2, P["WN"], P["LN"], "n pair, body to source TN (deep n-well)")
-fet("pl", "MP1", "FB_P", "VIP", PS1, PS1, P["WP"], P["LP"], "p pair lvt, L 0.5 for low Vt at ss (R1), body to source TP")
+fet("pl", "MP1", "FB_P", "VIP", PS1, PS1, P["WP"], P["LP"], "p pair lvt W/L %g/%g: L 0.5 for low Vt at ss (R1); W for offset (pfet lvt Avt 10.9 mV um: sigma Vt ~1.4 mV), body to source TP" % (P["WP"], P["LP"]))
 fet("pl", "MP2", "FB_N", "VIN", PS2, PS2, P["WP"], P["LP"], "p pair lvt, body to source TP")
 fet("n", "MNT", "TN", "IBN", "VSS", "VSS", 12, 2, "n tail 8 uA (2 units), Vds >= 0.1 V")
 fet("p", "MPT", "TP", "IBP", "VDD", "VDD", 24, 2, "p tail 8 uA (2 units)")
@@ -122,8 +122,8 @@ fet("p", "MPSW_PD", "PSW", "PDB", "VDD", "VDD", 1, 0.5, "PD: mirror gate to VDD"
 # ---------------------------------------------------------------- summing + output, per side ---
 for s in ("P", "N"):
     out = "OUT" + s
-    fet("p", "MPS_" + s, "FT_" + s, "CMC", "VDD", "VDD", P["WPS"], P["LPS"], "folding source 24 uA (2I + cascode), CMFB-controlled: range 0..48 uA; W 320 L 2 for offset (its gm is 3x the input gm) and output resistance")
-    fet("pl", "MPK_" + s, "A_" + s, "VCP", "FT_" + s, "VDD", P["WPK"], P["LK"], "p cascode lvt W 160 L 2: low Vsg and Vdsat keep it saturated at ff (A node near VDD), L 2 for gain")
+    fet("p", "MPS_" + s, "FT_" + s, "CMC", "VDD", "VDD", P["WPS"], P["LPS"], "folding source 24 uA (2I + cascode), CMFB-controlled: range 0..48 uA; W/L %g/%g: long for offset (Vt-mismatch share ~1/L at fixed W/L; its gm is ~3x the input gm), flicker noise and output resistance" % (P["WPS"], P["LPS"]))
+    fet("pl", "MPK_" + s, "A_" + s, "VCP", "FT_" + s, "VDD", P["WPK"], P["LK"], "p cascode lvt W/L %g/%g: low Vsg and Vdsat keep it saturated at ff (A node near VDD, up to 54 uA with the n pair at 4I); L 2: fast enough for the Ahuja compensation path (L 4 cost 30 deg)" % (P["WPK"], P["LK"]))
     if P["RNS_L"] > 0:
         fet("n", "MNS_" + s, "FB_" + s, "NSB", "NS_" + s, "VSS", P["WNS"], P["LNS"], "folding sink 24 uA (6x its degenerated diode MNSD): 2I plus the cascode current (R7)")
         res("RNS_" + s, "NS_" + s, "VSS", "VSS", P["RNS_L"], "folding-sink degeneration ~5 kOhm (gm*R ~2): cuts the sink's flicker noise and Vt-mismatch share by ~3x; W 2.85 for matching", 2.85)
@@ -131,7 +131,7 @@ for s in ("P", "N"):
         fet("n", "MNS_" + s, "FB_" + s, "NSB", "VSS", "VSS", P["WNS"], P["LNS"], "folding sink 24 uA (6x its diode MNSD): 2I plus the cascode current (R7); L %g for offset and flicker noise (Vt-mismatch share ~1/L at fixed W/L)" % P["LNS"])
     else:
         fet("n", "MNS_" + s, "FB_" + s, "IBN", "VSS", "VSS", P["WNS"], P["LNS"], "folding sink 24 uA (6 units of the IBN diode): 2I plus the cascode current (R7)")
-    fet("n", "MNK_" + s, "B_" + s, "VCN", "FB_" + s, "VSS", P["WNK"], P["LK"], "n cascode W 40 L 2: output resistance (DC gain)")
+    fet("n", "MNK_" + s, "B_" + s, "VCN", "FB_" + s, "VSS", P["WNK"], P["LK"], "n cascode W/L %g/%g: output resistance (DC gain); L 2 keeps the Ahuja path fast" % (P["WNK"], P["LK"]))
     fet("pl", "MPAB_" + s, "B_" + s, "VABP", "A_" + s, "A_" + s, P["WPAB"], P["LPAB"], "class-AB control (floating current source) p half; lvt L 1: VDD across it in PD (1.2 nA/um); own n-well, body to source (low Vt for the ss stack)")
     fet("nl", "MNAB_" + s, "A_" + s, "VABN", "B_" + s, "B_" + s, P["WNAB"], P["LNAB"], "class-AB control n half; deep n-well, body to source (low Vt for the ss stack)")
     fet("pl", "MPO_" + s, out, "A_" + s, "VDD", "VDD", P["WPO"], P["LPO"], "output PMOS: lvt L 1 (1.2 nA/um leakage at ff); >150 uA at ss")
@@ -144,11 +144,11 @@ mim("CF_P", "OUTN", "VIP", P["CF"], P["CF"], "Cf OUTN->VIP ~1.5 pF: cancels inpu
 mim("CF_N", "OUTP", "VIN", P["CF"], P["CF"], "Cf OUTP->VIN")
 
 # class-AB bias (translinear loops, shared)
-fet("pl", "MPD1", "X1", "X1", "VDD", "VDD", P["WPO"] * 2 / 15, P["LPO"], "replica of MPO at 2/15 the size: sets Iq ~15 uA")
+fet("pl", "MPD1", "X1", "X1", "VDD", "VDD", P["WPO"] * 2 / P["QAB"], P["LPO"], "replica of MPO at 2/%g the size: sets the output quiescent current (~27 uA at tt: output-stage gain into 10 kOhm, loop gain at 1 kHz for THD at ff)" % P["QAB"])
 fet("pl", "MPD2", "VABP", "VABP", "X1", "X1", P["WPAB"] / 5, P["LPAB"], "replica of MPAB at 1/5 the size")
 fet("n", "MABS_N", "VABP", "IBN", "VSS", "VSS", 3, 2, "2 uA bias sink")
 fet("p", "MABP_PD", "VABP", "PDB", "VDD", "VDD", 1, 0.5, "PD: VABP to VDD")
-fet("nl", "MND1", "Y1", "Y1", "VSS", "VSS", max(0.42, P["WNO"] * 2 / 15), P["LNO"], "replica of MNO (lvt) at 2/15")
+fet("nl", "MND1", "Y1", "Y1", "VSS", "VSS", max(0.42, P["WNO"] * 2 / P["QAB"]), P["LNO"], "replica of MNO (lvt) at 2/%g" % P["QAB"])
 fet("nl", "MND2", "VABN", "VABN", "Y1", "Y1", max(0.42, P["WNAB"] / 5), P["LNAB"], "replica of MNAB at 1/5")
 fet("p", "MABS_P", "VABN", "IBP", "VDD", "VDD", 6, 2, "2 uA bias source")
 fet("n", "MABN_PD", "VABN", "PD", "VSS", "VSS", 1, 0.5, "PD: VABN to VSS")

@@ -11,6 +11,8 @@ sed -e 's/^\.subckt papavol_amp \(.*\)$/.subckt papavol_amp_brk \1 VIPG VING/' \
     -e '/^XMN1 \|^XMP1 /s/ VIP / VIPG /' -e '/^XMN2 \|^XMP2 /s/ VIN / VING /' \
     build/netlist/papavol_amp.spice > build/netlist/papavol_amp_brk.spice
 fi
+# runner-style decks (no models or netlists of their own) go through scripts/bench.py
+if [ "$deck" = amp_optable ]; then exec python3 scripts/bench.py benches/cell/$deck.sp --corner "$corner"; fi
 tmp=$(mktemp /tmp/amp_run.XXXXXX.sp)
 if [ "$deck" = amp_offset ]; then
   sumsq=0; n=0
