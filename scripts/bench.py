@@ -98,6 +98,9 @@ def main():
         end = max(i for i, l in enumerate(text) if l.strip().lower() == ".end")
         text[end:end] = [f".param {p}" for p in a.param]
     (run_dir / "run.sp").write_text("\n".join(text) + "\n")
+    # the kit's ngspice start-up settings (HSPICE compatibility for the sky130 models), as sign-off uses
+    (run_dir / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+                                        "set numdgt=10\nset ngbehavior=hsa\n")
     proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_dir, capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     (run_dir / "run.log").write_text(log)

@@ -1,8 +1,6 @@
 * papavol_amp: closed-loop 0 dB gain at 1 kHz (ideal strings, 5k switch, 10k || 20 pF + 20 pF per side)
 * with the source common mode at VDD/2, 0.1 VDD and 0.9 VDD (review R7). Prints each and the change.
-.include /tmp/papavol_corners/tt.spice
-.include build/netlist/papavol_amp.spice
-.include benches/cell/amp_harness.sp
+.include amp_harness.sp
 .param vs=0.9
 VDD VDD 0 {vdd}
 VPD PD 0 0

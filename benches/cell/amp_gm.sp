@@ -1,12 +1,10 @@
 * papavol_amp: input-stage gm against input common mode (cell alone), gm_dev_pct, pair currents at VDD/2.
-* Run from /work/main: ngspice -b benches/cell/amp_gm.sp  (corner: benches/cell/amp_run.sh amp_gm ss)
+* Run: benches/cell/amp_run.sh amp_gm tt|ss|ff (the project's runner supplies models, corner and netlists).
 * VIP = VCM + x/2, VIN = VCM - x/2 with x = -(OUTP - OUTN): unity differential DC feedback holds the
 * outputs in their linear range so that the pairs see their real drain voltages. gm = sum of the
 * small-signal gm of the four pair devices (both pairs) at the operating point, each reduced by its
 * source degeneration resistor Rs (body tied to the device source, so no gmb): gm/(1+gm*Rs), with Rs
 * taken from the mid-supply operating point as V(source)-V(tail) over Id (the resistor is linear).
-.include /tmp/papavol_corners/tt.spice
-.include build/netlist/papavol_amp.spice
 .param vcm=0.9 rs=0
 VDD VDD 0 {vdd}
 VPD PD 0 0

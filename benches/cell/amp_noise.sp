@@ -1,8 +1,6 @@
 * papavol_amp: input-referred differential noise (open loop, as amp_ol.sp): output noise of
 * V(OUTP,OUTN) divided by the differential gain |A|, at 100 Hz, 300 Hz, 1 kHz, 10 kHz; flicker corner
 * = frequency where the density is sqrt(2) x its 10 kHz (white) value.
-.include /tmp/papavol_corners/tt.spice
-.include build/netlist/papavol_amp.spice
 VDD VDD 0 {vdd}
 VPD PD 0 0
 VSH SHORT 0 0

@@ -3,17 +3,14 @@
 * 0 dB closed loop with ideal strings, source common mode VDD/2, no load current.
 * vos_out = V(OUTP)-V(OUTN); input-referred = vos_out/2 (0 dB, noise gain 2). Each device is its own
 * instance in the netlist, so each gets its own draw.
-.include /tmp/papavol_corners/tt.spice
 .param MC_MM_SWITCH=1
-.include build/netlist/papavol_amp.spice
-.include benches/cell/amp_harness.sp
+.include amp_harness.sp
 VDD VDD 0 {vdd}
 VPD PD 0 0
 VSH SHORT 0 0
 VINP INP 0 {vdd/2}
 VINN INN 0 {vdd/2}
 X1 INP INN OUTP OUTN VIP VIN VDD 0 PD SHORT amp_dut n=334
-.options seed=11
 .control
 set num_threads=1
 op

@@ -2,8 +2,6 @@
 * DC: VIP is tied to OUTN and VIN to OUTP through 1 GOhm (inverting unity DC feedback, input CM = output
 * CM); AC: +-0.5 V through 1 F. A = (OUTP-OUTN)/(VIP-VIN). Cf (inside the cell) stays connected to the
 * driven inputs, so it only loads the outputs.
-.include /tmp/papavol_corners/tt.spice
-.include build/netlist/papavol_amp.spice
 .param kb=1 cl=20p
 VDD VDD 0 {vdd}
 VPD PD 0 0

@@ -1,8 +1,6 @@
 * papavol_amp: supply current in power-down (PD = 1, SHORT = 1, bias currents off), source common mode
 * VDD/2, 0 dB strings and load; also the output voltages (held by the strings and SHORT).
-.include /tmp/papavol_corners/tt.spice
-.include build/netlist/papavol_amp.spice
-.include benches/cell/amp_harness.sp
+.include amp_harness.sp
 VDD VDD 0 {vdd}
 VPD PD 0 {vdd}
 VSH SHORT 0 {vdd}

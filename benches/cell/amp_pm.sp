@@ -6,11 +6,9 @@
 * run 1 a series voltage (+ at VIP side, - at VIN side), run 2 a shunt current; T = (Tv*Ti-1)/(Tv+Ti+2).
 * Load 10k || 20 pF differential plus CL from each output to VSS. Params: n (334 0 dB, 40 -24 dB,
 * 0 mute), rsw (switch resistance), kb (bias scale). Source common mode VDD/2.
-.include /tmp/papavol_corners/tt.spice
-.include build/netlist/papavol_amp_brk.spice
-.include benches/cell/amp_harness.sp
+.include amp_harness.sp
 .param n=334 rsw=5k kb=1 cl=20p vs={vdd/2}
-.include benches/cell/amp_pm_case.inc
+.include amp_pm_case.inc
 VDD VDD 0 {vdd}
 VPD PD 0 0
 VSH SHORT 0 0

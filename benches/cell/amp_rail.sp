@@ -1,9 +1,7 @@
 * papavol_amp: output common-mode recovery from the rails (review case): source common mode vs at 0 or
 * VDD, outputs started at 0 or VDD (.ic), 0 dB (n=334) and mute (n=0); prints the output common mode
 * after 40 us and 100 us. Must return to about VDD/2.
-.include /tmp/papavol_corners/tt.spice
-.include build/netlist/papavol_amp.spice
-.include benches/cell/amp_harness.sp
+.include amp_harness.sp
 .param vs=0 vo0=0 n=334
 VDD VDD 0 {vdd}
 VPD PD 0 0

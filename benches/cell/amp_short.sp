@@ -1,7 +1,5 @@
 * papavol_amp: SHORT switch resistance over common mode (PD = 1 and SHORT = 1 as in power-down, and
 * also PD = 0), 10 uA forced between OUTP and OUTN at a common mode swept 0..VDD; prints the largest.
-.include /tmp/papavol_corners/tt.spice
-.include build/netlist/papavol_amp.spice
 .param vc=0.9 pdv=1
 VDD VDD 0 {vdd}
 VPD PD 0 {pdv*vdd}

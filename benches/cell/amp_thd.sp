@@ -1,9 +1,7 @@
 * papavol_amp: THD at 1 kHz, 0 dB (ideal strings, n=334), 2 Vpp differential out, load 10k || 20 pF
 * differential only (cl=0), source common mode VDD/2. Runs 4 ms and analyses the last 1 ms (whole
 * period) with ngspice's fourier (harmonics 1..9; THD over 2..9).
-.include /tmp/papavol_corners/tt.spice
-.include build/netlist/papavol_amp.spice
-.include benches/cell/amp_harness.sp
+.include amp_harness.sp
 .option reltol=1e-5 abstol=1e-13 vntol=1e-8
 VDD VDD 0 {vdd}
 VPD PD 0 0

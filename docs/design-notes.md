@@ -70,3 +70,90 @@ netlists of 2026-12-22.
   unit devices only.
 - **pfet_01v8 at L 20 stops the ss model** (Pclm error). Fix: two L 10 devices in series.
 - **IBP compliance** missed 2% with lvt output mirrors at ss. Fix: nfet_01v8 at L 8.
+
+## papavol_amp
+
+First cut, then a second pass. Figures of the second pass are on the committed netlist, through
+`scripts/bench.py` at the corner named.
+
+- **Outputs latched at VDD.** Cause: the folding source could not give 24 uA + 2I while in triode.
+  Fix: wider folding source, raised cascode bias, a CMFB range of 0 to 48 uA (+-3I per side), which
+  also answers the second reading's case 1 (`doc/design_review.rst`).
+- **Both current switches on at once, currents running away.** Cause: a loop gain of 9 through the
+  two 1:3 mirrors. Fix: limiters sized for 4I in series with the mirrors, with replicas in the diode
+  legs (not shown in the architecture's plan; noted as a deviation).
+- **gm 27 to 50% high at the common-mode extremes.** Cause: pairs in weak or moderate inversion, so 4x
+  current gives more than 2x gm. Fix: source degeneration with res_high_po, gm Rs about 0.35. Later the
+  larger pairs of the second pass pushed gm_dev to 20.4% at ff; n pair 40/2 and 5 kOhm of degeneration
+  brought it to 14.1% (`benches/cell/amp_gm.sp`, ff).
+- **PD current 2.6 uA at ff.** Cause: the class-AB device MPAB (pfet_01v8_lvt, L 0.35) had VDD across it
+  in power-down. Fix: L 1.
+- **First loop-gain measurement wrong.** Cause: the Cf path bypassed the break point. Fix: break at the
+  pair gates (`benches/cell/amp_pm.sp` with a netlist variant that brings the gates out).
+- **Gain collapse at ff.** Cause: the output-PMOS gate node near VDD pushed the p cascode into triode.
+  Fix: lvt p cascode, retuned VCP, wider folding source.
+- **No room for the class-AB control at ss** (0.11 V across it). Cause: the standard-Vt output NMOS's
+  Vgs. Fix: lvt output NMOS and replica. The class-AB bias stacks two Vgs and one Vdsat per branch,
+  not the architecture's one Vgs and two Vdsat: a deviation, kept because it fits at ss with lvt
+  devices whose bodies are tied to their sources (22 mV of saturation margin left on MNAB at ss, see
+  the table below).
+- **Common-mode oscillation in mute at ff.** Cause: a fast CM loop with a pole at the CMFB mirror node.
+  Fix: a small CMFB pair (2/2), 0.3 pF feed-forward across the sense resistors, CMFB tail 12 uA.
+- **Offset 20.4 mV at ss, 10 of 90 samples over 10 mV** (first sign-off run). Cause: input-referred
+  sigma 3.03 mV at ss, from the folding sinks (1.94 mV), the p pair (1.49), the folding sources (1.29)
+  and the n pair (1.23), found by shifting each device's threshold by 1 mV and weighting by the kit's
+  mismatch. Fix: n pair 40/2, p pair 120/0.5, folding sinks 144/8 on their own 24/8 diode, folding
+  sources 480/4: sigma 1.28 mV, worst of 30 seeds 6.3 mV (tt), 6.4 mV (ss), 6.2 mV (ff)
+  (`bench.py offset --seed 1..30`).
+- **THD -77.3 dB at ff** (first sign-off run). Cause: open-loop DC gain of 60 dB at ff, a 5 kOhm load
+  per side on an output stage at 17 uA. Fix: output quiescent current about 27 uA per side (QAB 24),
+  wider p cascode: -91.2 dB at ff, -96.1 tt, -97.7 ss (`bench.py thd`).
+- **Mute overshoot 9.5% at ff** (review R5 row, limit 8.8%). Fix: the same output current: 6.4%.
+- **0 dB gain moved by 0.049 dB at 0.9 VDD source common mode at ff** (review R7). Cause: the p cascode
+  left saturation with the n pair at 4I, and low loop gain. Fix: lower VCP (LCPD 0.85), p cascode
+  320/2, output current: 0.0062 dB.
+- **Longer cascodes (L 4) made the mute overshoot 32% at ff.** Cause: slower cascodes in the Ahuja
+  compensation path. Fix: kept L 2.
+- **Larger input pairs raised the mute overshoot to 11.1% at ff.** Cause: more input capacitance on the
+  Rf || Cf feedback. Fix: came back with the VCN and output-current changes.
+- **Sink degeneration by resistor rejected before building:** the resistor's own mismatch term (about
+  0.41% on 50 mV) is 1.5 times the threshold term it removes. Longer sinks instead.
+- **Offset draws not repeatable with `set rndseed`.** Fix: `.option seed=N`, one run per seed (as the
+  runner and signoff do).
+
+### Open on papavol_amp
+
+- **Output common mode at an extreme source common mode.** With both inputs at VSS or at VDD the
+  output common mode settles 111 to 221 mV from VDD/2 (ss 115/111 mV, ff 205/221 mV, source at VSS/VDD;
+  `tests/cases/wake_source_rails.sp`). It does not latch at the rail, but the CMFB's loop gain is low
+  (30 to 40 mV of common-mode error even at VDD/2 source common mode). Next step: more CMFB gain
+  (a folded CMFB amplifier or a larger sense pair's gm against the folding sources), checked against
+  the mute margin at ff.
+- **Noise 29 to 31 uVrms** against the 25 uVrms stretch row; the flicker of the folding devices
+  dominated in the first cut; no per-device breakdown of the second pass yet.
+- **Supply current:** chip iq 141.6 uA at tt (limit 160, the architecture's design target 130).
+- **Saturation margins at ss:** MNAB 22 mV, CMFB tail MCMT 6 mV.
+- **Wake step at ff** rose from 0.16 mV to 3.4 mV with the second pass (stretch limit 5 mV); cause not
+  found yet.
+
+### Operating points of papavol_amp at ss (review R3)
+
+From `python3 scripts/bench.py benches/cell/amp_optable.sp --corner ss` (1.62 V, -40 C, ideal 4 uA
+bias currents, 0 dB closed loop, source at VDD/2). Margin is |Vds| - |Vdsat|.
+
+| device | W/L | Id uA | Vgs | Vds | Vth | Vdsat | gm uS | margin mV |
+|---|---|---|---|---|---|---|---|---|
+| MN1 n pair lvt | 40/2 | 4.14 | 0.500 | 1.098 | 0.533 | 0.040 | 105.9 | 1058 |
+| MP1 p pair lvt | 120/0.5 | 3.90 | 0.521 | 1.120 | 0.665 | 0.035 | 86.5 | 1085 |
+| MNT n tail | 12/2 | 8.07 | 0.703 | 0.295 | 0.635 | 0.084 | 154 | 211 |
+| MPT p tail | 24/2 | 7.59 | 1.260 | 0.260 | 1.163 | 0.114 | 110 | 145 |
+| MPS folding source | 480/4 | 23.7 | 1.202 | 0.204 | 1.173 | 0.071 | 463 | 133 |
+| MPK p cascode lvt | 320/2 | 19.6 | 0.756 | 0.634 | 0.746 | 0.066 | 380 | 569 |
+| MNS folding sink | 144/8 | 23.5 | 0.674 | 0.219 | 0.609 | 0.082 | 442 | 136 |
+| MNK n cascode | 40/2 | 19.6 | 0.734 | 0.427 | 0.686 | 0.075 | 411 | 352 |
+| MPAB class-AB p | 24/1 | 1.86 | 0.678 | 0.135 | 0.688 | 0.058 | 36 | 78 |
+| MNAB class-AB n | 3.5/0.5 | 17.7 | 0.709 | 0.134 | 0.601 | 0.112 | 236 | 22 |
+| MPO output PMOS lvt | 24/1 | 27.5 | 0.838 | 0.792 | 0.688 | 0.151 | 304 | 641 |
+| MNO output NMOS lvt | 10/0.5 | 27.4 | 0.646 | 0.826 | 0.597 | 0.078 | 508 | 748 |
+| MCM1 CMFB pair | 2/2 | 6.05 | 0.736 | 0.327 | 0.560 | 0.154 | 60 | 173 |
+| MCMT CMFB tail | 18/2 | 10.9 | 0.703 | 0.090 | 0.635 | 0.084 | 196 | 6 |
