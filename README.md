@@ -44,7 +44,42 @@ bias currents between the blocks: `docs/interfaces.md`.
 
 ## Results
 
-RESULTS_TABLE
+Figures of `signoff run signoff/papavol.toml` on 2026-12-23 at 00:04 UTC (commit ea30a4d; schematic
+netlists, corners tt, ss, ff of the specification; mismatch rows 30 seeded samples at each corner).
+That run ended SIGNOFF FAIL, because its misses at ff were found in that run and were not yet on
+`signoff/pending`; they are listed there now, with these figures. Nothing here is signed off.
+
+| row | limit | worst (where) | range over corners / samples | status |
+|---|---|---|---|---|
+| step error, each 3 dB step at 1 kHz (binding) | at most 0.1 dB | 0.0349 dB (ss sample 16) | 0.0236 .. 0.0349 | met |
+| offset at 0 dB, 0.9 V source common mode (binding) | at most 10 mV | 4.89 mV (ff sample 19) | 0.26 .. 4.89 | met |
+| gm flatness, 0.2 V .. VDD - 0.2 V (binding; schematic until the drawn core) | at most 20% | 12.2% (ss) | 9.3 .. 12.2 | met |
+| THD, 1 kHz, 0 dB, 2 Vpp into 10 kOhm ‖ 20 pF (binding) | at most -80 dB | -91.1 dB (ff) | -97.6 .. -91.1 | met |
+| wake time (binding) | at most 40 us | 70 us (ff: never settles) | 16.2 (tt) .. 70 | **missed at ff**, pending |
+| quiescent current at tt (binding) | at most 160 uA | 141.6 uA | | met |
+| power-down current at ff (binding) | at most 1 uA | 0.167 uA | | met |
+| model agreement (binding) | at most 0.03 dB | not built | | pending |
+| noise, 20 Hz .. 20 kHz (stretch) | at most 25 uVrms | 30.7 uVrms (ff) | 29.3 .. 30.7 | missed, pending |
+| wake step (stretch) | at most 5 mV | 3.40 mV (ff) | 1.50 .. 3.40 | met |
+| R5 small-step overshoot, nine codes and mute (project) | at most 8.8% | 6.41% (ff) | 1.79 .. 6.41 | met |
+| R4 tap-switch on-resistance (project) | at most 10 kOhm | 4.88 kOhm (ss) | 1.13 .. 4.88 | met |
+| R1 smaller pair current at VDD/2 (project) | at least 2 uA | 5.52 uA (ss) | 5.52 .. 11.2 | met |
+| R7 0 dB gain change at 0.1 / 0.9 VDD source common mode (project) | at most 0.01 dB | 0.0062 dB (ff) | 0.0020 .. 0.0062 | met |
+| case 1: output common mode after wake-up, source at VSS (project) | at most 20 mV | 206 mV (ff) | 115 .. 206 | **missed**, pending |
+| case 1: output common mode after wake-up, source at VDD (project) | at most 20 mV | 221 mV (ff) | 111 .. 221 | **missed**, pending |
+| R9 MUTE early during a VDD ramp (project) | 0 | 0 | | met |
+| R9 MUTE release after BOK during a VDD ramp (project) | at least 13 us | 13.16 us (tt) | 13.16 .. 13.87 | met |
+| R8 differential output in power-down (project) | at most 5 mV | 0.48 mV (ss) | 0.11 .. 0.48 | met |
+| R11 and the sequencer: RTL bench failures (project) | 0 | 0 | | met |
+
+The gains table at tt (`make gains`, 2026-12-23, the committed netlists, no mismatch): 0.00 (-0.002),
+-2.996, -6.003, -8.998, -12.010, -14.987, -17.961, -20.943, -23.919 dB for codes 0000 to 1000 (step
+error 0.025 dB, the taps' own rounding), mute -116.7 dB.
+
+What is open: wake-up at ff, where the output common mode oscillates rail to rail after MUTE's release
+(a common-mode loop that is unstable at ff in large signal); the output common mode's accuracy with the
+source at a rail; the noise stretch row; the Python model; the drawn amplifier; the logic's flow; the
+long records and the datasheet. `signoff/pending` lists each with its figure.
 
 ## Use
 

@@ -157,3 +157,19 @@ bias currents, 0 dB closed loop, source at VDD/2). Margin is |Vds| - |Vdsat|.
 | MNO output NMOS lvt | 10/0.5 | 27.4 | 0.646 | 0.826 | 0.597 | 0.078 | 508 | 748 |
 | MCM1 CMFB pair | 2/2 | 6.05 | 0.736 | 0.327 | 0.560 | 0.154 | 60 | 173 |
 | MCMT CMFB tail | 18/2 | 10.9 | 0.703 | 0.090 | 0.635 | 0.084 | 196 | 6 |
+
+## Found in the sign-off run of 2026-12-23 00:04
+
+- **Wake-up never settles at ff** (`wake_time` 70 us, limit 40). After MUTE's release the output
+  common mode swings from 0.29 V to 1.82 V and the differential output from 0.29 V to 0.51 V, with the
+  0.5 V DC input (`scripts/bench.py wake --corner ff`, diagnosed with extra measures in a copy of the
+  deck). Cause, as far as found: the common-mode loop of papavol_amp is unstable in large signal at ff;
+  the first cut had already shown a CM oscillation in mute at ff, damped then by a smaller CMFB pair,
+  feed-forward across the sense resistors and a larger CMFB tail. Why the designers' runs missed it:
+  the project's runner ran ngspice without the kit's start-up settings, and the same deck and netlist
+  settle in 18.8 us in that mode; under `ngbehavior=hsa` (the kit's and sign-off's mode) they oscillate.
+  Fix of the runner: `scripts/bench.py` now writes the same `.spiceinit` as sign-off. Fix of the
+  circuit: open (next step: the CM loop's phase margin measured at ff with the output at 0.5 V DC
+  differential, then its compensation). The figures of the helpers' runs above were made without
+  `ngbehavior=hsa`; the sign-off figures in the README were made with it and agree with them on every
+  other row.
