@@ -22,7 +22,8 @@ range of 0 to 48 uA (+-3I per side), and its common-mode loop pulls the outputs 
 Guard: ``tests/cases/wake_source_rails.sp`` (two copies of the macro, sources at VSS and at VDD, PD
 released at 10 us), figures ``ocm_err_vss_mv`` and ``ocm_err_vdd_mv``, the output common mode's
 distance from VDD/2 once MUTE is released, as the project rows ``wake_cm_source_vss`` and
-``wake_cm_source_vdd`` (at most 20 mV) of ``signoff/papavol.toml``. First run at ss
-(``python3 scripts/bench.py tests/cases/wake_source_rails.sp --corner ss``): no latch, but the output
-common mode settles 100 mV (source at VSS) and 137 mV (source at VDD) from VDD/2, because the
-common-mode loop's gain is low; the rows stay on ``signoff/pending`` with those figures.
+``wake_cm_source_vdd`` (at most 20 mV) of ``signoff/papavol.toml``. Sign-off run of 2026-12-23 00:04
+UTC: no latch at any corner, but the output common mode settles 115 mV (source at VSS) and 111 mV
+(source at VDD) from VDD/2 at ss, and 206 and 221 mV at ff, where the common-mode loop also oscillates
+after MUTE's release (see ``docs/design-notes.md``). The common-mode loop's gain is too low and its
+large-signal stability at ff is not yet there; both rows stay on ``signoff/pending`` with those figures.
