@@ -173,3 +173,13 @@ bias currents, 0 dB closed loop, source at VDD/2). Margin is |Vds| - |Vdsat|.
   differential, then its compensation). The figures of the helpers' runs above were made without
   `ngbehavior=hsa`; the sign-off figures in the README were made with it and agree with them on every
   other row.
+- **Three quick tries on the ff wake-up oscillation** (2026-12-23, `scripts/bench.py` on a copy of the
+  wake deck with common-mode measures, ff, trial netlists from `scripts/gen_papavol_amp.py` in a scratch
+  folder; none committed): CM sense feed-forward capacitors 4x (CCM 24), CMFB tail 8 uA instead of 12
+  (ICM 8), output quiescent current lower (QAB 20). All three still oscillate: output common mode
+  0.14..1.86 V, 0.17..1.95 V and 0.28..1.83 V over 70..80 us, wake 70 us. The cause is not in those
+  three knobs alone; the next step is a measurement of the CM loop's gain and phase at ff with the
+  outputs at 0.5 V DC differential, in the kit's ngspice mode.
+- **A trial schematic netlisted as the committed one.** xschem, given a relative schematic name,
+  found `xschem/papavol_amp.sch` through its library path before the trial copy in the current folder.
+  Fix: an absolute path (as `scripts/netlist.sh` already gives).
