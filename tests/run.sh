@@ -9,16 +9,16 @@ passed=0
 failed=0
 mkdir -p build/rtl
 
-echo "== RTL bench of papavol_tapdec and papavol_ctrl (Icarus Verilog)"
-if iverilog -g2012 -o build/rtl/tb tests/rtl/tb_papavol_logic.sv rtl/papavol_tapdec.sv rtl/papavol_ctrl.sv \
-   && vvp -n build/rtl/tb | tee build/rtl/tb.log; then
-    line=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' build/rtl/tb.log | tail -n 1)
-    if [[ $line =~ ^([0-9]+)\ passed,\ ([0-9]+)\ failed$ ]] && [ "${BASH_REMATCH[2]}" = 0 ] && [ "${BASH_REMATCH[1]}" -gt 0 ]; then
-        echo "PASS rtl bench ($line)"; passed=$((passed + 1))
+echo "== RTL bench of papavol_tapdec and papavol_ctrl (Icarus Verilog, tests/rtl/run.sh)"
+if bash tests/rtl/run.sh > build/rtl/run.log 2>&1; then
+    cat build/rtl/run.log
+    if grep -qx 'rtl_failures = 0' build/rtl/run.log; then
+        echo "PASS rtl bench"; passed=$((passed + 1))
     else
-        echo "FAIL rtl bench (${line:-no closing line})"; failed=$((failed + 1))
+        echo "FAIL rtl bench ($(grep '^rtl_failures' build/rtl/run.log))"; failed=$((failed + 1))
     fi
 else
+    cat build/rtl/run.log
     echo "FAIL rtl bench (did not build or run)"; failed=$((failed + 1))
 fi
 
