@@ -48,7 +48,7 @@ Figures of `signoff run signoff/papavol.toml` on 2026-12-23 at 00:04 UTC (commit
 netlists, corners tt, ss, ff of the specification; mismatch rows 30 seeded samples at each corner).
 That run ended SIGNOFF FAIL, because its misses at ff were found in that run and were not yet on
 `signoff/pending`; they are listed there now, with these figures. `bash .ci/run` on a clean clone with an empty HOME
-(2026-12-23 00:43 UTC, commit 3988853, the same circuit) then ended SIGNOFF OPEN with the same
+(2026-12-23 01:09 UTC, commit 1b6e5cb, the same circuit) then ended SIGNOFF OPEN with the same
 figures, in 12.5 minutes on 8 cores. Nothing here is signed off.
 
 | row | limit | worst (where) | range over corners / samples | status |
