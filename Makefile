@@ -2,13 +2,14 @@
 #   make gains CORNER=ss TEMP=-40     gain and step-error table of every code
 #   make wake CORNER=ff               power-down release to settled output: time and output step
 #   make thd CODE=0000 CORNER=tt      1 kHz transient, harmonics 2..9
-#   make offset|gm|iq|ipd|noise|loop  the other benches; make cases: the review's cases
-#   make signoff                      the sign-off run (only its last line, SIGNOFF PASS, signs off)
+#   make offset|gm|iq|ipd|noise|loop|walk|startup [SAMPLES=30] [SEED=n]  the other benches
+#   make cases                        the review's cases; make signoff: the sign-off run
 #   make test                         the test command of the README (what CI runs)
 CORNER ?= tt
 TEMP ?=
 VDD ?=
 SEED ?=
+SAMPLES ?= 0
 CODE ?= 0000
 PYTHON ?= python3
 SHELL := /bin/bash
@@ -17,9 +18,9 @@ CELLS := papavol_string papavol_tapsel papavol_amp papavol_bias
 LOGIC := papavol_tapdec papavol_ctrl
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LOGICNETS := $(LOGIC:%=build/logic/%.spice)
-RUN = $(PYTHON) scripts/bench.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD)) $(if $(SEED),--seed $(SEED))
+SIM = signoff sim signoff/papavol.toml --corner $(CORNER) --samples $(SAMPLES) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) $(if $(SEED),--seed $(SEED))
 
-.PHONY: all netlist logic gains offset gm thd wake iq ipd noise loop cases signoff test \
+.PHONY: all netlist logic gains offset gm thd wake iq ipd noise loop walk startup cases signoff test \
         layout model longfft datasheet clean
 all: netlist logic
 
@@ -31,17 +32,17 @@ logic: $(LOGICNETS)
 build/logic/%.spice: rtl/papavol_tapdec.sv rtl/papavol_ctrl.sv scripts/logic_spice.py scripts/synth_logic.tcl
 	$(PYTHON) scripts/logic_spice.py $*
 
-gains offset gm wake iq ipd noise loop: netlist logic
-	$(RUN) $@
+gains offset gm wake iq ipd noise loop walk startup: netlist logic
+	$(SIM) --out build/sim/$@ $@
 
 thd: netlist logic
 	@c=$(CODE); [[ $$c =~ ^[01]{4}$$ ]] || { echo "make thd: CODE must be four bits, as 0000" >&2; exit 1; }; \
-	$(RUN) thd --param c3=$${c:0:1} --param c2=$${c:1:1} --param c1=$${c:2:1} --param c0=$${c:3:1}
+	$(SIM) --out build/sim/thd --at c3=$${c:0:1} --at c2=$${c:1:1} --at c1=$${c:2:1} --at c0=$${c:3:1} thd
 
+CASES := gain_source_cm wake_source_rails wake_vdd_ramp wake_vdd_dip
 cases: netlist logic
-	$(RUN) tests/cases/gain_source_cm.sp
-	$(RUN) tests/cases/wake_source_rails.sp
-	$(RUN) tests/cases/wake_vdd_ramp.sp
+	$(SIM) --out build/sim/cases $(CASES)
+	$(SIM) --out build/sim/wake_slow_clock --at rclk=1k --at cclk=3.2p wake
 
 signoff: netlist logic
 	signoff run signoff/papavol.toml

@@ -1,18 +1,19 @@
 Papavol gains: the 1 kHz gain of every code and of mute, and the step error (papavol_core)
-* Specification, step error: source common mode VDD/2, load 10 kOhm || 20 pF, codes 0000..1000.
-* G_k = 20 log10 of the differential output over the differential input at 1 kHz; the figure is
-* the largest over k = 0..7 of |G_k - G_(k+1) - 3 dB|. Also prints each G_k and the mute gain.
-* One circuit, one mismatch draw: the code is changed with alter between the analyses.
+* Specification row step error; one circuit, one mismatch draw, the code changed with alter.
 .include ../spice/papavol_core.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-* source: common mode VDD/2, 1 V differential AC (0.5 V on each input, in antiphase)
-vinp inp 0 dc {vdd/2} ac 0.5
-vinn inn 0 dc {vdd/2} ac 0.5 180
-* load: 10 kOhm || 20 pF between the outputs
+* source: common mode VDD/2, 1 V differential AC (0.5 V on each input, in antiphase), 100 Ohm per side
+vinp sp 0 dc {vdd/2} ac 0.5
+vinn sn 0 dc {vdd/2} ac 0.5 180
+rsp sp inp 100
+rsn sn inn 100
+* load: 10 kOhm || 20 pF between the outputs, 20 pF from each to VSS
 rl outp outn 10k
 cl outp outn 20p
+clp outp 0 20p
+cln outn 0 20p
 vpd pd 0 0
 vshort short 0 0
 vmute mute 0 0

@@ -1,19 +1,30 @@
 Papavol ipd: power-down supply current, logic included (papavol)
-* Specification, ipd: power-down held, 1 MHz clock running (1 ns edges), both inputs at mid-supply,
-* load 10 kOhm || 20 pF; the mean VDD current over whole clock periods of a transient, in uA: here
-* the twenty periods from 10 us to 30 us.
+* Specification row ipd: power-down held, 1 MHz clock (1 ns edges) running; the mean VDD current over
+* the twenty clock periods from 10 us to 30 us (the drivers' own supply is apart).
 .include ../spice/papavol.spice
+.include pins.inc
 
 vdd vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
 vss vss 0 0
-vclk clk 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
-vpd pd 0 {vdd}
-vinp inp 0 {vdd/2}
-vinn inn 0 {vdd/2}
+vclka clka 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
+vhi hi 0 {vdd}
 vlo lo 0 0
-xdut inp inn outp outn vdd vss pd clk lo lo lo lo papavol
+xpclk clka clk vdrv vss papavol_pin
+xppd hi pd vdrv vss papavol_pin
+xpv3 lo v3 vdrv vss papavol_pin
+xpv2 lo v2 vdrv vss papavol_pin
+xpv1 lo v1 vdrv vss papavol_pin
+xpv0 lo v0 vdrv vss papavol_pin
+vinp sp 0 {vdd/2}
+vinn sn 0 {vdd/2}
+rsp sp inp 100
+rsn sn inn 100
+xdut inp inn outp outn vdd vss pd clk v3 v2 v1 v0 papavol
 rl outp outn 10k
 cl outp outn 20p
+clp outp 0 20p
+cln outn 0 20p
 
 .control
 set num_threads=1

@@ -1,20 +1,29 @@
 Papavol iq: quiescent supply current, awake and unmuted, logic included (papavol)
-* Specification, iq: awake and unmuted, code 0000, 1 MHz clock running, both inputs at mid-supply, no
-* signal, load 10 kOhm || 20 pF; the mean VDD current over whole clock periods of a transient, in uA.
-* PD is low from the start; the sequencer releases MUTE about 20 us later. The mean is taken over
-* the ten clock periods from 50 us to 60 us, and only if MUTE has been released by then.
+* Specification row iq: the mean VDD current over the ten clock periods from 50 us to 60 us, once
+* MUTE has been released (PD low from the start; the drivers' own supply is apart).
 .include ../spice/papavol.spice
+.include pins.inc
 
 vdd vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
 vss vss 0 0
-vclk clk 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
-vpd pd 0 0
-vinp inp 0 {vdd/2}
-vinn inn 0 {vdd/2}
+vclka clka 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
 vlo lo 0 0
-xdut inp inn outp outn vdd vss pd clk lo lo lo lo papavol
+xpclk clka clk vdrv vss papavol_pin
+xppd lo pd vdrv vss papavol_pin
+xpv3 lo v3 vdrv vss papavol_pin
+xpv2 lo v2 vdrv vss papavol_pin
+xpv1 lo v1 vdrv vss papavol_pin
+xpv0 lo v0 vdrv vss papavol_pin
+vinp sp 0 {vdd/2}
+vinn sn 0 {vdd/2}
+rsp sp inp 100
+rsn sn inn 100
+xdut inp inn outp outn vdd vss pd clk v3 v2 v1 v0 papavol
 rl outp outn 10k
 cl outp outn 20p
+clp outp 0 20p
+cln outn 0 20p
 
 .control
 set num_threads=1

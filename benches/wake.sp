@@ -1,39 +1,51 @@
 Papavol wake: power-down release to settled output, and the click (papavol with its sequencer)
-* Specification, wake time and wake step: 1 MHz clock (1 ns edges), code 0000, 0.5 V DC differential
-* input at VDD/2 common mode, load 10 kOhm || 20 pF, power-down released at 10 us.
-*   wake_us: the later of MUTE's release and the last entry of V(OUTP) - V(OUTN) into +-1% of its
-*            settled value (the mean of the last 2 us of an 80 us record), from the release
-*   step_mv: the largest |V(OUTP) - V(OUTN)| from the release until MUTE's release
-* Project figures: pd_vd_mv, the largest |V(OUTP) - V(OUTN)| during power-down (review R8); bok_us,
-* short_us: BOK's rise and SHORT's release after the release; out_cm_err_mv: the output common mode's
-* distance from VDD/2 at the end.
+* Specification rows wake time and wake step; project rows: the output during power-down (R8) and the
+* output common mode's excursion while shorted and muted (R13).
 .include ../spice/papavol.spice
+.include pins.inc
 
-.param trel=10u
+.param trel=10u rclk=1 cclk=1f
 vdd vdd 0 {vdd}
 vss vss 0 0
-vclk clk 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
-vpd pd 0 pwl(0 {vdd} {trel} {vdd} {trel+1n} 0)
-vinp inp 0 {vdd/2+0.25}
-vinn inn 0 {vdd/2-0.25}
+* digital pins through kit buffers: 1 MHz clock, PD released at trel, code 0000
+vclka clka 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
+vpda pda 0 pwl(0 {vdd} {trel} {vdd} {trel+1n} 0)
 vlo lo 0 0
-xdut inp inn outp outn vdd vss pd clk lo lo lo lo papavol
+xpclk clka clkb vdd vss papavol_pin
+* the clock's edge at the pin: sharp by default; rclk = 1k, cclk = 3.2p give about 10 ns (review R20)
+rclk clkb clk {rclk}
+cclk clk 0 {cclk}
+xppd pda pd vdd vss papavol_pin
+xpv3 lo v3 vdd vss papavol_pin
+xpv2 lo v2 vdd vss papavol_pin
+xpv1 lo v1 vdd vss papavol_pin
+xpv0 lo v0 vdd vss papavol_pin
+* 0.5 V DC differential source at VDD/2 common mode, 100 Ohm per side
+vinp sp 0 {vdd/2+0.25}
+vinn sn 0 {vdd/2-0.25}
+rsp sp inp 100
+rsn sn inn 100
+xdut inp inn outp outn vdd vss pd clk v3 v2 v1 v0 papavol
+* load: 10 kOhm || 20 pF between the outputs, 20 pF from each to VSS
 rl outp outn 10k
 cl outp outn 20p
+clp outp 0 20p
+cln outn 0 20p
 
 .control
 set num_threads=1
-save outp outn xdut.mute xdut.short xdut.bok
+save outp outn clk xdut.mute xdut.short xdut.bok
 tran 20n 80u 0 20n
 let vh = @vdd[dc]
 let trel = 10u
 let vd = v(outp) - v(outn)
+let vc = (v(outp) + v(outn))/2
 meas tran tmute when v(xdut.mute) = 0.9 fall=last
 meas tran tbok when v(xdut.bok) = 0.9 rise=last
 meas tran tshort when v(xdut.short) = 0.9 fall=last
 meas tran vfin avg vd from=78u to=80u
-meas tran vcm avg v(outp) from=78u to=80u
-meas tran vcmn avg v(outn) from=78u to=80u
+meas tran vcfin avg vc from=78u to=80u
+* settled: the mean of the last 2 us; wake: the later of MUTE's release and the last entry into +-1%
 let out = abs(vd - vfin) gt 0.01*abs(vfin)
 let tset = vecmax(time*out)
 let twake = tset
@@ -43,20 +55,28 @@ end
 let wake_us = 1e6*(twake - trel)
 let inwin = (time ge trel) * (time le tmute)
 let step_mv = 1000*vecmax(abs(vd)*inwin)
+let cm_exc_mv = 1000*vecmax(abs(vc - vh/2)*inwin)
 let inpd = time lt trel
 let pd_vd_mv = 1000*vecmax(abs(vd)*inpd)
 let bok_us = 1e6*(tbok - trel)
 let short_us = 1e6*(tshort - trel)
 let mute_us = 1e6*(tmute - trel)
-let out_cm_err_mv = 1000*abs((vcm + vcmn)/2 - vh/2)
+let out_cm_err_mv = 1000*abs(vcfin - vh/2)
 let vfin_mv = 1000*vfin
+let v10 = 0.1*vh
+let v90 = 0.9*vh
+meas tran tc10 when v(clk) = $&v10 rise=3
+meas tran tc90 when v(clk) = $&v90 rise=3
+let clk_rise_ns = 1e9*(tc90 - tc10)
 echo "wake_us = $&wake_us"
 echo "step_mv = $&step_mv"
 echo "pd_vd_mv = $&pd_vd_mv"
+echo "cm_exc_mv = $&cm_exc_mv"
 echo "bok_us = $&bok_us"
 echo "short_us = $&short_us"
 echo "mute_us = $&mute_us"
 echo "settled_vd_mv = $&vfin_mv"
 echo "out_cm_err_mv = $&out_cm_err_mv"
+echo "clk_rise_ns = $&clk_rise_ns"
 .endc
 .end

@@ -1,11 +1,4 @@
-// papavol_ctrl: Papavol's wake-up sequencer and gain-code register, clocked at 1 MHz.
-//
-// Reset (asynchronous) while PD is high or BOK is low: MUTE and SHORT high. When the reset ends, a
-// two-stage synchroniser releases the counter; SHORT falls when the count reaches 8 and MUTE when it
-// reaches 12, and the counter's clock then stops. VOCTL is sampled twice and copied to CODE only when
-// the two samples agree, all four bits on one edge, so a skewed code change never passes through
-// another code. In reset only the synchroniser is clocked; the counter and the code registers run on
-// gated clocks.
+// papavol_ctrl: Papavol's wake-up sequencer and gain-code register.
 module papavol_ctrl (
     input  logic       CLK,
     input  logic       PD,
@@ -55,14 +48,14 @@ module papavol_ctrl (
     end
 endmodule
 
-// Latch-based clock gate: EN is caught while CLK is low, so GCLK carries only whole pulses.
+// Clock gate: the kit's latch-based gate cell and a clock buffer, so that the gated clock's edge is
+// sharp whatever CLK's edge (1 to 10 ns) and the flip-flops it drives see it together (review R20).
 module papavol_clkgate (
     input  logic CLK,
     input  logic EN,
     output logic GCLK
 );
-    logic en_l;
-    always_latch
-        if (!CLK) en_l = EN;
-    assign GCLK = CLK & en_l;
+    logic gclk_raw;
+    sky130_fd_sc_hd__dlclkp_1 u_icg (.CLK(CLK), .GATE(EN), .GCLK(gclk_raw));
+    sky130_fd_sc_hd__clkbuf_2 u_buf (.A(gclk_raw), .X(GCLK));
 endmodule

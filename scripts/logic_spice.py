@@ -31,6 +31,15 @@ def kit_pin_orders():
     return orders
 
 
+def rtl_port_order(top):
+    """The module's ports in the order of its header in rtl/ (Yosys's JSON does not keep it)."""
+    for src in sorted((ROOT / "rtl").glob("*.sv")):
+        m = re.search(r"\bmodule\s+%s\s*\((.*?)\);" % re.escape(top), src.read_text(), re.S)
+        if m:
+            return re.findall(r"(?:input|output)\s+logic\s*(?:\[[^\]]*\])?\s*(\w+)", m.group(1))
+    sys.exit(f"logic_spice: no module {top} in rtl/")
+
+
 def port_names(name, port):
     bits = port["bits"]
     if len(bits) == 1:
@@ -57,7 +66,7 @@ def main():
 
     net = {}          # bit id -> net name
     ports = []
-    for name, port in module["ports"].items():
+    for name, port in sorted(module["ports"].items(), key=lambda kv: rtl_port_order(top).index(kv[0])):
         for pname, bit in port_names(name, port):
             if isinstance(bit, str):
                 sys.exit(f"logic_spice: port {pname} of {top} is a constant {bit}")

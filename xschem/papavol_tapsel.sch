@@ -5,13 +5,12 @@ K {}
 V {}
 S {}
 E {}
-T {papavol_tapsel: ten switches onto VX. SELk = 1 connects Tk (k = 0..8) to VX, SEL9 = 1 connects OUT.
+T {papavol_tapsel: the tap selector.
+Ten switches onto VX. SELk = 1 connects Tk (k = 0..8) to VX, SEL9 = 1 connects OUT.
 Each switch k: MN[k] (lvt NMOS, gate SELk) in parallel with MP[k] (lvt PMOS, gate SELBk);
 SELBk = not SELk from a local inverter MIP[k]/MIN[k]. Vector instances [9:0]: element 9 is the OUT switch,
 element k < 9 the Tk switch. Each element is its own instance (no m/mult).
-Figures: benches/cell/tapsel_ron.sp (on-resistance), tapsel_cvx.sp (VX capacitance), tapsel_leak.sp (leakage).
-The netlist of scripts/netlist.sh (lvs_netlist) carries no ad/as/pd/ps: junction capacitance and junction
-leakage of source/drain are not in those benches (with them added by hand the VX load about doubles).} -420 -560 0 0 0.3 0.3 {}
+On-resistance: benches/cell/tapsel_ron.sp (review R4).} -420 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=MN[9:0]
 L=0.15
 W=4
@@ -123,3 +122,17 @@ C {devices/ipin.sym} -400 170 0 0 {name=p20 lab=SEL9}
 C {devices/iopin.sym} -400 200 0 0 {name=p21 lab=VX}
 C {devices/iopin.sym} -400 230 0 0 {name=p22 lab=VDD}
 C {devices/iopin.sym} -400 260 0 0 {name=p23 lab=VSS}
+T {Wire-load estimates (schematic only): VX, the bus along the ten switches and its wire to the
+amplifier input (about 120 um of metal); each SELB, the inverter to its PMOS gate (about 10 um).} 400 -560 0 0 0.25 0.25 {}
+C {devices/capa.sym} 500 -440 0 0 {name=CWX
+m=1
+value=25f
+}
+C {devices/lab_pin.sym} 500 -470 0 0 {name=lw1 sig_type=std_logic lab=VX}
+C {devices/lab_pin.sym} 500 -410 0 0 {name=lw2 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 700 -440 0 0 {name=CWB[9:0]
+m=1
+value=2f
+}
+C {devices/lab_pin.sym} 700 -470 0 0 {name=lw3 sig_type=std_logic lab=SELB9,SELB8,SELB7,SELB6,SELB5,SELB4,SELB3,SELB2,SELB1,SELB0}
+C {devices/lab_pin.sym} 700 -410 0 0 {name=lw4 sig_type=std_logic lab=VSS}

@@ -6,7 +6,9 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 out=${SIGNOFF_DIR:-$root/build/rtl}
 mkdir -p "$out"
-iverilog -g2012 -o "$out/tb" "$root/tests/rtl/tb_papavol_logic.sv" "$root/rtl/papavol_tapdec.sv" "$root/rtl/papavol_ctrl.sv"
+kit=${PDK_ROOT:-/opt/pdk}/${PDK:-sky130A}/libs.ref/sky130_fd_sc_hd/verilog   # the clock-gate cells' models
+iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$out/tb" "$root/tests/rtl/tb_papavol_logic.sv" \
+    "$root/rtl/papavol_tapdec.sv" "$root/rtl/papavol_ctrl.sv" "$kit/primitives.v" "$kit/sky130_fd_sc_hd.v"
 vvp -n "$out/tb" > "$out/tb.log" 2>&1 || { cat "$out/tb.log"; exit 1; }
 cat "$out/tb.log"
 line=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$out/tb.log" | tail -n 1) || { echo "rtl: no closing line" >&2; exit 1; }

@@ -1,8 +1,8 @@
 # Papavol design notes
 
 Each design failure met on the way: what failed, its cause, its fix. Figures name the run that made
-them: `bench.py DECK --corner C` is `python3 scripts/bench.py DECK --corner C` on the first-cut
-netlists of 2026-12-22.
+them. In the first cut's notes `bench.py DECK --corner C` is `python3 scripts/bench.py DECK --corner C`
+on the first-cut netlists of 2026-12-22 (that runner is gone: benches run through `signoff sim`).
 
 ## Flow and benches
 
@@ -31,6 +31,12 @@ netlists of 2026-12-22.
   by the kit's `.lib tt/ss/ff` sections. Cause: the combined library's corner sections keep
   res_nom/cap_nom. Fix: one runner, `scripts/bench.py`, writes the specification's corners
   (fets, R and C) for every deck; decks carry no models.
+
+- **Sequencer never left reset in the wake bench** (2026-12-23, `signoff sim signoff/papavol.toml wake
+  --corner tt`: MUTE and SHORT high to the end, PD's pin at 0.18 V instead of 0). Cause: with the
+  clock-gate cells in the RTL, Yosys listed SHORT second among papavol_ctrl's ports, and
+  `scripts/logic_spice.py` wrote the ports in Yosys's order, so papavol.spice joined the PD pin to the
+  SHORT output. Fix: the script writes the ports in the order of the module's header in rtl/.
 
 ## papavol_string and papavol_tapsel
 
