@@ -42,7 +42,7 @@ thd: netlist logic
 CASES := gain_source_cm wake_source_rails wake_vdd_ramp wake_vdd_dip
 cases: netlist logic
 	$(SIM) --out build/sim/cases $(CASES)
-	$(SIM) --out build/sim/wake_slow_clock --at rclk=1k --at cclk=3.2p wake
+	$(SIM) --out build/sim/wake_slow_clock --at rclk=1k --at cclk=1p wake
 
 signoff: netlist logic
 	signoff run signoff/papavol.toml

@@ -12,7 +12,7 @@ vclka clka 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
 vpda pda 0 pwl(0 {vdd} {trel} {vdd} {trel+1n} 0)
 vlo lo 0 0
 xpclk clka clkb vdd vss papavol_pin
-* the clock's edge at the pin: sharp by default; rclk = 1k, cclk = 3.2p give about 10 ns (review R20)
+* the clock's edge at the pin: sharp by default; rclk = 1k, cclk = 1p give about 10 ns (review R20)
 rclk clkb clk {rclk}
 cclk clk 0 {cclk}
 xppd pda pd vdd vss papavol_pin

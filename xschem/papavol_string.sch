@@ -10,7 +10,7 @@ T {668 unit res_high_po, IN (node 668) to OUT (node 0); R1[667:0] is a vector in
 xschem expands into 668 separate instances R1[667] ... R1[0] (own mismatch draw each, no m/mult).
 Unit j runs from node j (M) to node j+1 (P). Taps: T_k = node n_k, n = 334 277 223 175 134 101 75 55 40.} -400 -370 0 0 0.25 0.25 {}
 T {Unit W/L = 2.85/4.0 um: W = 2.85 from the step-error budget (head mismatch 6.3%/sqrt(W));
-L = 4.0 gives 598.8 Ohm per unit with the contact head at tt (simulated, benches/cell/string_dc.sp),
+L = 4.0 gives 598.8 Ohm per unit with the contact head at tt (simulated at tt in the first cut),
 668 x 598.8 = 400.0 kOhm. Bodies on VSS.} -400 -250 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1[667:0]
 W=2.85

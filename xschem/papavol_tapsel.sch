@@ -34,7 +34,7 @@ threshold at the shortest L. With MP 5/0.35 the worst on-resistance over VX = VD
 is about 4.9 kOhm nominal and 5.7 kOhm worst of 10 mismatch samples x 10 switches (limit 10 kOhm, review R4);
 MN 3 / MP 4 gave 6.7 nominal and 8.0 kOhm with mismatch: too little margin. An off MN has its gate at VSS
 and source/drain at VDD/4 or more (Vgs <= -0.4 V); the nine off switches leak at most about 20 pA into VX
-at ff 85 C with VX and taps within VDD/4..3VDD/4 (benches/cell/tapsel_leak.sp)} 60 -260 0 0 0.2 0.2 {}
+at ff 85 C with VX and taps within VDD/4..3VDD/4 (simulated in the first cut)} 60 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP[9:0]
 L=0.35
 W=5
