@@ -1,10 +1,5 @@
-* papavol_tapsel on-resistance against VX (review R4): ten copies of the cell, copy j with SELj high
-* (j = 0..8: the Tj switch, j = 9: the OUT switch). All taps and OUT of a copy sit at node a; VX is
-* 1 mV below a, so the switch resistance is 1 mV over the current. a swept 0..VDD in steps of VDD/20.
-* Prints each switch's worst value over VDD/4..3VDD/4, the value at VDD/2, and rsw_max_kohm, the
-* largest over all ten switches and VX = VDD/4..3VDD/4 (limit 10 kOhm), and rsw_max_fine_kohm, the same
-* on a VDD/400 grid.
-* Run: python3 scripts/bench.py benches/cell/tapsel_ron.sp --corner tt|ss|ff (the runner supplies models, corner and netlists).
+papavol_tapsel on-resistance against VX (review R4)
+* Ten copies, copy j with SELj high; VX 1 mV below the taps; the taps swept 0..VDD.
 .csparam vddc={vdd}
 vdd vdd 0 {vdd}
 va a 0 {vdd/2}
