@@ -1,12 +1,11 @@
-* papavol_bias output currents and compliance. Run from /work/main: python3 scripts/bench.py benches/cell/bias_out.sp --corner tt|ss|ff
-* The runner supplies the models, .temp, .param vdd and the leaf netlists (build/netlist).
+Papavol bias: output currents and their compliance (papavol_bias)
 * IBN/IBP at the nominal load, then with the load diode's voltage moved by -0.15 and +0.15 V (series source).
 VDD vdd 0 {vdd}
 VPD pd 0 0
 VN_m ibn ibn_d 0
-XLN ibn_d ibn_d 0 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=1
+XLN ibn_d ibn_d 0 0 sky130_fd_pr__nfet_01v8 W=6 L=2
 VP_m ibp_d ibp 0
-XLP ibp_d ibp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1
+XLP ibp_d ibp_d vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=2
 XB pd ibn ibp bok vdd 0 papavol_bias
 .option savecurrents
 .control

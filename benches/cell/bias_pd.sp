@@ -1,12 +1,12 @@
-* papavol_bias power-down current. Run from /work/main: python3 scripts/bench.py benches/cell/bias_pd.sp --corner tt|ss|ff
-* The runner supplies the models, .temp, .param vdd and the leaf netlists (build/netlist).
-* PD = 1; loads as in the other bias decks (their own leakage is included in the VDD current).
+Papavol bias: power-down current of papavol_bias
+* PD = 1; the amplifier's two bias diodes at their sizes as loads (their own leakage is included in
+* the VDD current).
 VDD vdd 0 {vdd}
 VPD pd 0 {vdd}
 VN_m ibn ibn_d 0
-XLN ibn_d ibn_d 0 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=1
+XLN ibn_d ibn_d 0 0 sky130_fd_pr__nfet_01v8 W=6 L=2
 VP_m ibp_d ibp 0
-XLP ibp_d ibp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1
+XLP ibp_d ibp_d vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=2
 XB pd ibn ibp bok vdd 0 papavol_bias
 CB bok 0 2f
 .control

@@ -1,34 +1,72 @@
-Papavol case: VDD ramped up with PD low (papavol; review R9)
-* VDD rises from 0 to its corner value in 20 us with PD low and the clock running. The sequencer's
-* flip-flops power up in any state; papavol_ctrl is held in reset while BOK is low, so MUTE must stay
-* high until the count after BOK's rise.
-* Figures: mute_early, 1 if MUTE is ever low while VDD is above 1 V and BOK has not yet risen, else 0;
-* mute_after_bok_us, MUTE's release after BOK's last rise (the sequence takes 14 clocks: at least
-* 13 us).
+Papavol case: VDD ramped up with PD low (papavol; review R9 and R17)
+* PD low and the clock running from the first instant, PD and CLK through papavol_pin (a kit buffer on
+* the same ramping supply), the source through 100 Ohm per side (common mode VDD/2, 0.5 V
+* differential, kept between the rails while VDD is under 0.5 V), 10 kOhm || 20 pF between the outputs
+* and 20 pF from each to VSS. Two transients of the same circuit:
+*   first, VDD from 0 to its corner value in 20 us (R9). mute_early: 1 if MUTE is ever low while VDD is
+*      above 1 V and BOK has not yet risen, else 0; mute_after_bok_us: MUTE's release after BOK's
+*      last rise (the sequence takes 14 clocks: at least 13 us).
+*   then, VDD from 0 to its corner value in 1 ms (R17). ramp_mute_unsafe: 1 if MUTE is ever low while
+*      VDD is between 1 V (logic defined) and vamp, the amplifier's least working supply (the highest
+*      over the corners of benches/cell/bias_headroom.sp: 1.28 V at ff, rounded up), else 0;
+*      ramp_mute_vdd_v: VDD at MUTE's release; ramp_err_pct: the differential output's distance from
+*      0.5 V at the end, in %; ramp_settle_us: from the end of the ramp to the later of MUTE's release
+*      and the output's last entry into +-1% of 0.5 V (0 if both came before).
 .include ../../spice/papavol.spice
+.include ../../benches/pins.inc
 
+.param vamp=1.35
+vu u 0 pulse(0 1 0.5u 1n 1n 0.499u 1u)
 vdd vdd 0 pwl(0 0 20u {vdd})
-vss vss 0 0
-vclk clk 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
-vlo lo 0 0
-vinp inp 0 pwl(0 0 20u {vdd/2})
-vinn inn 0 pwl(0 0 20u {vdd/2})
-xdut inp inn outp outn vdd vss lo clk lo lo lo lo papavol
+bclk clk_in 0 v = v(u)*v(vdd)
+xclk clk_in clk vdd 0 papavol_pin
+xpd 0 pd vdd 0 papavol_pin
+bsp sp 0 v = min(v(vdd)/2 + 0.25, v(vdd))
+bsn sn 0 v = max(v(vdd)/2 - 0.25, 0)
+rsp sp inp 100
+rsn sn inn 100
+xdut inp inn outp outn vdd 0 pd clk 0 0 0 0 papavol
 rl outp outn 10k
 cl outp outn 20p
+clp outp 0 20p
+cln outn 0 20p
 
 .control
 set num_threads=1
-save outp outn vdd xdut.mute xdut.bok
+save vdd xdut.mute xdut.bok outp outn
+* ---- 20 us ramp
 tran 20n 70u 0 20n
-let vh = vecmax(v(vdd))
-meas tran tbok when v(xdut.bok) = 0.9 rise=last
-meas tran tmute when v(xdut.mute) = 0.9 fall=last
-let before = (v(vdd) gt 1.0) * (time lt tbok)
-let low = v(xdut.mute) lt v(vdd)/2
-let mute_early = vecmax(before*low)
-let mute_after_bok_us = 1e6*(tmute - tbok)
+meas tran tboka when v(xdut.bok) = 0.9 rise=last
+meas tran tmutea when v(xdut.mute) = 0.9 fall=last
+let before = (v(vdd) gt 1.0)*(time lt tboka)
+let lowa = v(xdut.mute) lt v(vdd)/2
+let mute_early = vecmax(before*lowa)
+let mute_after_bok_us = 1e6*(tmutea - tboka)
+let vf = v(vdd)[length(v(vdd)) - 1]
 echo "mute_early = $&mute_early"
 echo "mute_after_bok_us = $&mute_after_bok_us"
+* ---- 1 ms ramp
+alter @vdd[pwl] = [ 0 0 1m $&vf ]
+tran 20n 1.1m 0 100n
+let vamp = 1.35
+let lowb = v(xdut.mute) lt v(vdd)/2
+let ramp_mute_unsafe = vecmax(lowb*(v(vdd) gt 1.0)*(v(vdd) lt vamp))
+meas tran tmuteb when v(xdut.mute) = 0.9 fall=last
+meas tran ramp_mute_vdd_v find v(vdd) at=$&tmuteb
+let vd = v(outp) - v(outn)
+meas tran vend avg vd from=1.09m to=1.1m
+let ramp_err_pct = 100*abs(vend/0.5 - 1)
+let out = abs(vd/0.5 - 1) gt 0.01
+let tset = vecmax(out*time)
+if tmuteb gt tset
+  let tset = tmuteb
+end
+let ramp_settle_us = 1e6*(tset - 1m)
+if ramp_settle_us lt 0
+  let ramp_settle_us = 0
+end
+echo "ramp_mute_unsafe = $&ramp_mute_unsafe"
+echo "ramp_err_pct = $&ramp_err_pct"
+echo "ramp_settle_us = $&ramp_settle_us"
 .endc
 .end
