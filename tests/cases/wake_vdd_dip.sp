@@ -8,9 +8,12 @@ Papavol case: a supply dip with PD low (papavol; review R17)
 * reaction to the 1.2 V/us edge) while VDD is between 1 V and vamp, the amplifier's least working
 * supply (the highest over the corners of benches/cell/bias_headroom.sp: 1.28 V at ff, rounded up),
 * or while BOK has not risen again after the dip, else 0; dip_mute_after_bok_us: MUTE's release after
-* BOK's last rise (the sequence takes 14 clocks); dip_err_pct: the differential output's distance from
-* 0.5 V at the end, in %; dip_settle_us: from the supply's return (82 us) to the later of MUTE's
-* release and the output's last entry into +-1% of 0.5 V; dip_muted: 1 if MUTE rose during the dip.
+* BOK's last rise (the sequence takes 14 clocks); dip_err_pct: the distance of the differential
+* output's mean over 140 to 160 us from its settled value before the dip (its mean over 40 to 60 us),
+* in %; dip_settle_us: from the supply's return (82 us) to the later of MUTE's release and the
+* output's last entry into +-1% of that settled value; dip_muted: 1 if MUTE rose during the dip;
+* dip_pre_dev_pct: the output's largest distance from its settled value over 40 to 60 us, before the
+* dip (the amplifier's own state, for comparison).
 .include ../../spice/papavol.spice
 .include ../../benches/pins.inc
 
@@ -47,9 +50,12 @@ let dip_mute_after_bok_us = 1e6*(tmute - tbok)
 let hi = (v(xdut.mute) gt v(vdd)/2)*(time gt 60u)*(time lt 82u)
 let dip_muted = vecmax(hi)
 let vd = v(outp) - v(outn)
-meas tran vend avg vd from=158u to=160u
-let dip_err_pct = 100*abs(vend/0.5 - 1)
-let out = (abs(vd/0.5 - 1) gt 0.01)*(time gt 60u)
+meas tran vpre avg vd from=40u to=60u
+meas tran vend avg vd from=140u to=160u
+let dip_err_pct = 100*abs(vend/vpre - 1)
+let pre = (time gt 40u)*(time lt 60u)
+let dip_pre_dev_pct = 100*vecmax(pre*abs(vd/vpre - 1))
+let out = (abs(vd/vpre - 1) gt 0.01)*(time gt 60u)
 let tset = vecmax(out*time)
 if tmute gt tset
   let tset = tmute
@@ -60,5 +66,6 @@ echo "dip_muted = $&dip_muted"
 echo "dip_mute_after_bok_us = $&dip_mute_after_bok_us"
 echo "dip_err_pct = $&dip_err_pct"
 echo "dip_settle_us = $&dip_settle_us"
+echo "dip_pre_dev_pct = $&dip_pre_dev_pct"
 .endc
 .end

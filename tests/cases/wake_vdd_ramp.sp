@@ -9,9 +9,10 @@ Papavol case: VDD ramped up with PD low (papavol; review R9 and R17)
 *   then, VDD from 0 to its corner value in 1 ms (R17). ramp_mute_unsafe: 1 if MUTE is ever low while
 *      VDD is between 1 V (logic defined) and vamp, the amplifier's least working supply (the highest
 *      over the corners of benches/cell/bias_headroom.sp: 1.28 V at ff, rounded up), else 0;
-*      ramp_mute_vdd_v: VDD at MUTE's release; ramp_err_pct: the differential output's distance from
-*      0.5 V at the end, in %; ramp_settle_us: from the end of the ramp to the later of MUTE's release
-*      and the output's last entry into +-1% of 0.5 V (0 if both came before).
+*      ramp_mute_vdd_v: VDD at MUTE's release; ramp_err_pct: the distance of the differential
+*      output's mean over the last 20 us from 0.5 V, in %; ramp_settle_us: from the end of the ramp
+*      to the later of MUTE's release and the output's last entry into +-1% of 0.5 V (0 if both came
+*      before); ramp_end_dev_pct: the output's largest distance from 0.5 V over the last 20 us.
 .include ../../spice/papavol.spice
 .include ../../benches/pins.inc
 
@@ -54,8 +55,10 @@ let ramp_mute_unsafe = vecmax(lowb*(v(vdd) gt 1.0)*(v(vdd) lt vamp))
 meas tran tmuteb when v(xdut.mute) = 0.9 fall=last
 meas tran ramp_mute_vdd_v find v(vdd) at=$&tmuteb
 let vd = v(outp) - v(outn)
-meas tran vend avg vd from=1.09m to=1.1m
+meas tran vend avg vd from=1.08m to=1.1m
 let ramp_err_pct = 100*abs(vend/0.5 - 1)
+let last = time gt 1.08m
+let ramp_end_dev_pct = 100*vecmax(last*abs(vd/0.5 - 1))
 let out = abs(vd/0.5 - 1) gt 0.01
 let tset = vecmax(out*time)
 if tmuteb gt tset
@@ -68,5 +71,6 @@ end
 echo "ramp_mute_unsafe = $&ramp_mute_unsafe"
 echo "ramp_err_pct = $&ramp_err_pct"
 echo "ramp_settle_us = $&ramp_settle_us"
+echo "ramp_end_dev_pct = $&ramp_end_dev_pct"
 .endc
 .end

@@ -46,3 +46,16 @@ named as a scratch run (plain ngspice on the kit's header, device-level explorat
   (`bias_trip`, dip_restart_fail = 0).
 - The detectors' PD paths: D1 and D2 to VDD, K1 and K2 to VSS; the bias draws 2.9 nA in PD at ff,
   1.98 V, 85 C (scratch, 2026-12-23).
+
+## Cases on the whole macro
+
+- **The macro's output oscillates in common mode at tt in the dip case, before the dip as well**
+  (`wake_vdd_dip` at tt, 2026-12-23: over 40 to 60 us, before the dip, the output common mode swings
+  0.47 to 1.55 V and the differential output 0.456 to 0.547 V). Cause: review R13's common-mode limit
+  cycle of this worktree's papavol_amp, with the 20 pF from each output to VSS and the 100 Ohm sources
+  that the cases use (the wake bench has neither). Not the bias's: BOK, the sequence and MUTE behave.
+  The figure dip_pre_dev_pct shows the amplifier's state before the dip beside the after-dip figures.
+- **A plain ngspice rerun of a sign-off deck settled where sign-off did not.** Rerunning
+  `run.sp` in its folder left out the kit's `.spiceinit` (ngbehavior=hsa): without it the tt dip
+  case settled at 0.4996 V by 110 us; with it, the common-mode oscillation above. Reruns for
+  waveforms are made with the `.spiceinit` of the run beside them.
