@@ -215,26 +215,27 @@ L 4 2260 1020 4700 1020 {}
 L 4 2260 1020 2260 2500 {}
 L 4 2260 2500 4700 2500 {}
 L 4 4700 1020 4700 2500 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1200 0 0 {name=MNR[3:0] W=8 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1200 0 0 {name=MNR[2:0] W=8 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1170 0 0 {name=lmnrd lab=VA}
 C {devices/lab_pin.sym} 2380 1200 0 1 {name=lmnrg lab=VN}
 C {devices/lab_pin.sym} 2420 1230 0 0 {name=lmnrs lab=VSR}
 C {devices/lab_pin.sym} 2420 1200 0 0 {name=lmnrb lab=VSS}
-T {MNR[3:0]: 4 units (MN2 has 8) on a copy of R: a reduced replica fr(VN) of MN2's
-current, equal to MN1's f1(VN) well under the settled current (ln4/ln8 = 67%):
-'the reference runs', with margin for mismatch (5 units failed in 2 of 6 draws at ss)} 2500 1170 0 0 0.15 0.15 {}
+T {MNR[2:0]: 3 units (MN2 has 8) on a copy of R: a reduced replica fr(VN) of MN2's current,
+0.7 of the settled current: C1, C2 say 'the reference runs' with 30% of margin for mismatch
+(4 units, 21%, left C1 and C2 at mid-rail in 1 of 40 draws at tt; 5 units failed in 2 of 6 at ss)} 2500 1170 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2420 1500 0 0 {name=RQ[29:0] W=2.85 L=40 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2420 1470 0 0 {name=lrqp lab=VSR,VQ[28:0]}
 C {devices/lab_pin.sym} 2420 1530 0 0 {name=lrqm lab=VQ[28:0],VSS}
 C {devices/lab_pin.sym} 2400 1500 0 1 {name=lrqb lab=VSS}
 T {RQ[29:0]: 30 units = R, as under MN2} 2500 1470 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 1200 0 0 {name=MPA W=8 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 1200 0 0 {name=MPA W=16 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3320 1170 0 0 {name=lmpas lab=VDD}
 C {devices/lab_pin.sym} 3280 1200 0 1 {name=lmpag lab=VA}
 C {devices/lab_pin.sym} 3320 1230 0 0 {name=lmpad lab=VA}
 C {devices/lab_pin.sym} 3320 1200 0 0 {name=lmpab lab=VDD}
-T {MPA: diode taking fr(VN); lvt keeps the replica saturated where MN2 is in triode} 3400 1170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 1500 0 0 {name=MPB W=8 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {MPA: diode taking fr(VN), lvt 16/4 (MPB, MPC alike: 8/2 mismatched by about 8% in current);
+lvt keeps the replica saturated where MN2 is in triode} 3400 1170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 1500 0 0 {name=MPB W=16 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3320 1470 0 0 {name=lmpbs lab=VDD}
 C {devices/lab_pin.sym} 3280 1500 0 1 {name=lmpbg lab=VA}
 C {devices/lab_pin.sym} 3320 1530 0 0 {name=lmpbd lab=C1}
@@ -246,7 +247,7 @@ C {devices/lab_pin.sym} 3320 1730 0 0 {name=lmnbs lab=VSS}
 C {devices/lab_pin.sym} 3320 1700 0 0 {name=lmnbb lab=VSS}
 T {MPB, MNB: C1 pulled up with fr(VN), down with f1(VN) (unit devices: same bins);
 C1 low once the reference runs at well over half its current} 3400 1470 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 1500 0 0 {name=MPC W=8 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 1500 0 0 {name=MPC W=16 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4020 1470 0 0 {name=lmpcs lab=VDD}
 C {devices/lab_pin.sym} 3980 1500 0 1 {name=lmpcg lab=VA}
 C {devices/lab_pin.sym} 4020 1530 0 0 {name=lmpcd lab=C2}

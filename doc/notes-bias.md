@@ -59,3 +59,11 @@ named as a scratch run (plain ngspice on the kit's header, device-level explorat
   `run.sp` in its folder left out the kit's `.spiceinit` (ngbehavior=hsa): without it the tt dip
   case settled at 0.4996 V by 110 us; with it, the common-mode oscillation above. Reruns for
   waveforms are made with the `.spiceinit` of the run beside them.
+
+## Current detectors under mismatch
+
+- **BOK never rose in one of 40 draws at tt** (`bias_trip --corner tt --samples 10`, 2026-12-23, the
+  slow-ramp copy of sample 7: C1 at 0.46 V and C2 at 0.91 V with the reference settled). Cause: the
+  replica MNR had 4 units, so fr = 0.79 of the settled current: 21% of margin against about 8% of
+  current mismatch (sigma) between the 8/2 lvt PMOS mirrors in weak inversion. Fix: 3 units (fr = 0.70,
+  30% of margin) and MPA, MPB, MPC at 16/4 (half the mismatch).
