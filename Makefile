@@ -49,8 +49,14 @@ signoff: netlist logic
 test: netlist logic
 	bash tests/run.sh
 
-layout:
-	@echo "make layout: not built yet. The drawn papavol_amp (Magic Tcl, common-centroid pairs, DRC, LVS, extraction) is the next issue's work; see signoff/pending." >&2; exit 1
+layout: build/netlist/papavol_amp.spice
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/magic/sky130A.magicrc layout/papavol_amp.tcl \
+	  </dev/null >build/layout/magic.log 2>&1; grep "^papavol_amp:" build/layout/magic.log || { tail -20 build/layout/magic.log >&2; exit 1; }
+	klayout -zz -r layout/papavol_amp_png.py -rd gds=build/layout/papavol_amp.gds -rd png=doc/papavol_amp_layout.png \
+	  -rd lyp=$${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/klayout/tech/sky130A.lyp
+	signoff run signoff/papavol_amp.toml --only drc,lvs,pex
+	signoff extract signoff/papavol_amp.toml papavol_amp
 model:
 	@echo "make model: not built yet. The Python model fitted from the block benches is later work; see signoff/pending." >&2; exit 1
 longfft:

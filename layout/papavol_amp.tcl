@@ -453,7 +453,7 @@ file mkdir build/layout
 flatten papavol_amp
 load papavol_amp
 select top cell
-puts "papavol_amp: [box width] x [box height] (internal units)"
+puts [format "papavol_amp: %.2f x %.2f um" [expr {[box width] / 200.0}] [expr {[box height] / 200.0}]]
 cd build/layout
 save papavol_amp
 gds write papavol_amp
