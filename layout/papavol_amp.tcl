@@ -77,8 +77,8 @@ set sizes {
   MND2    nlvt  0.7   0.5  1  1  VABN VABN Y1 Y1
   MABS_P  p     6     2    1  2  VABN IBP VDD VDD
   MABN_PD n     1     0.5  1  1  VABN PD VSS VSS
-  MCM1    nlvt  2     2    1  1  CMC CMS TCM VSS
-  MCM2    nlvt  2     2    1  1  CMD VCMREF TCM VSS
+  MCM1    nlvt  2     2    2  1  CMC CMS TCM VSS
+  MCM2    nlvt  2     2    2  1  CMD VCMREF TCM VSS
   MCMT    n     18    2    1  2  TCM IBN VSS VSS
   MCD1    p     120   4    6  2  CMC CMC VDD VDD
   MCD2    p     120   4    6  2  CMD CMD VDD VDD
@@ -103,22 +103,21 @@ set sizes {
 # Ends of a resistor cut into units that are nets of the schematic: end k lies between units k-1 and k.
 set taps {RLAD {17 VRN 20 VCMREF 23 VRP}}
 
-# ---- rows, bottom to top: kind (n: substrate NMOS, ni: NMOS in deep n-well, p: PMOS, res, cap), units ----
-# NAME*k is k units of NAME; D is a dummy unit (all its ends on the body of its neighbour).
+# ---- rows, bottom to top; in each, blocks left to right: kind (n: substrate NMOS, ni: NMOS in deep n-well,
+# p: PMOS, res, cap) and units. NAME*k is k units of NAME; D is a dummy unit (every end on its neighbour's body).
 set rows {
-  cap {CCT_P CCB_P CCT_N CCB_N CF_P CF_N CCM_P CCM_N}
-  res {RLAD RDN1 RDN2 RDP1 RDP2 RCM_P RCM_N}
-  n   {D MNS_P*3 MNS_N*6 MNS_P*3 D}
-  n   {D MNK_P MNK_N*2 MNK_P D MNSD*2 MNT MNM0 MNM1 MNM2 MNM3 MNLIM0*2 MNLIM*4 MCMT}
-  n   {MIPD_N MISH_N MSH_N MNB MNB_PD MNSB_PD MNCPS MCND MCN_PD MNSW_PD MB_PD_P MB_PD_N MABS_N MABN_PD
-       MNO_P MNO_N MND1 D MCM1 MCM2 D}
-  ni  {D MN1 MN2*2 MN1*2 MN2*2 MN1 D MSWN*4 MNAB_P MNAB_N MND2}
-  p   {D MP1 MP2*2 MP1*2 MP2*2 MP1*2 MP2*2 MP1 D MSWP*2 MPAB_P*2 MPAB_N*2 MPD2 MPD1}
-  p   {D MPK_P*4 MPK_N*8 MPK_P*8 MPK_N*8 MPK_P*4 D}
-  p   {D MPS_P*3 MPS_N*6 MPS_P*6 MPS_N*6 MPS_P*3 D}
-  p   {D MCD1*3 MCD2*6 MCD1*3 D MPT*2 MPM0*2 MPM1*2 MPM2*2 MPM3*2 MPLIM0*2 MPLIM*6 MPO_P*2 MPO_N*2}
-  p   {MIPD_P MISH_P MSH_P*2 MPB MPB_PD MPNSB MCPD MCP_PD MPCNS MPLAD MPSW_PD MA_PD_P MA_PD_N MABP_PD MABS_P
-       MCMC_PD MCMD_PD}
+  {cap {CCT_P CCB_P CCT_N CCB_N CF_P CF_N CCM_P CCM_N}}
+  {res {RLAD RDN1 RDN2 RDP1 RDP2 RCM_P RCM_N} n {D MNS_P*3 MNS_N*6 MNS_P*3 D}}
+  {n {D MNK_P MNK_N*2 MNK_P D MNSD*2 MNT MNM0 MNM1 MNM2 MNM3 MNLIM0*2 MNLIM*4 MCMT}
+   n {MIPD_N MISH_N MSH_N MNB MNB_PD MNSB_PD MNCPS MCND MCN_PD MNSW_PD MB_PD_P MB_PD_N MABS_N MABN_PD
+      MNO_P MNO_N MND1 D MCM1 MCM2 MCM2 MCM1 D}}
+  {ni {D MN1 MN2*2 MN1*2 MN2*2 MN1 D MSWN*4 MNAB_P MNAB_N MND2}
+   p {MIPD_P MISH_P MSH_P*2 MPB MPB_PD MPNSB MCPD MCP_PD MPCNS MPLAD MPSW_PD MA_PD_P MA_PD_N MABP_PD MABS_P
+      MCMC_PD MCMD_PD}}
+  {p {D MP1 MP2*2 MP1*2 MP2*2 MP1*2 MP2*2 MP1 D MSWP*2 MPAB_P*2 MPAB_N*2 MPD2 MPD1}}
+  {p {D MPK_P*4 MPK_N*8 MPK_P*8 MPK_N*8 MPK_P*4 D}}
+  {p {D MPS_P*3 MPS_N*6 MPS_P*6 MPS_N*6 MPS_P*3 D}}
+  {p {D MCD1*3 MCD2*6 MCD1*3 D MPT*2 MPM0*2 MPM1*2 MPM2*2 MPM3*2 MPLIM0*2 MPLIM*6 MPO_P*2 MPO_N*2}}
 }
 set ports {VIP VIN OUTP OUTN IBN IBP PD SHORT VDD VSS}
 
@@ -131,6 +130,7 @@ set inm   0.5      ;# from the devices to the inside of their tap ring
 set ringw 0.41     ;# tap ring
 set capgap 2.5     ;# between MIM capacitors
 set respitch 1.0   ;# between resistor units
+set blockgap 5.0   ;# between blocks of one row (deep n-well to n-well spacing is 4.5)
 
 # ---- painting ----
 snap internal
@@ -209,8 +209,8 @@ proc unit {x0 model l wf nf d g s} {
     return $x1
 }
 
-# A row of MOS units in segments of one body each; each segment inside its tap ring. Returns the row's box.
-proc mosrow {kind tokens} {
+# MOS units from x on, in segments of one body each, each segment inside its tap ring. Returns the box.
+proc mosrow {x kind tokens} {
     set units {}
     foreach t $tokens {
         if {![regexp {^(\w+)\*(\d+)$} $t -> name k]} { set name $t; set k 1 }
@@ -233,8 +233,9 @@ proc mosrow {kind tokens} {
     set y1 [expr {$wmax + 0.41 + $::inm + $::ringw}]
     set tap [expr {$kind eq "p" ? "nsd" : "psd"}]
     set seggap [dict get {n 0.6 ni 1.6 p 1.7} $kind]
+    set xs $x
+    set x [expr {$x + [dict get {n 0 ni 1.73 p 0.2} $kind]}]
     # segments: runs of units on one body
-    set x 0
     set segs {}
     set i 0
     while {$i < $n} {
@@ -258,10 +259,10 @@ proc mosrow {kind tokens} {
         set x [expr {$x + $seggap}]
     }
     set x [expr {$x - $seggap}]
-    if {$kind eq "p"} { return [list -0.2 [expr {$y0 - 0.2}] [expr {$x + 0.2}] [expr {$y1 + 0.2}]] }
-    if {$kind eq "n"} { return [list 0 $y0 $x $y1] }
+    if {$kind eq "p"} { return [list $xs [expr {$y0 - 0.2}] [expr {$x + 0.2}] [expr {$y1 + 0.2}]] }
+    if {$kind eq "n"} { return [list $xs $y0 $x $y1] }
     # ni: one deep n-well; its n-well ring (with a VDD tap) and strips between the segments isolate each p-well
-    lassign [list -0.3 [expr {$y0 - 0.3}] [expr {$x + 0.3}] [expr {$y1 + 0.3}]] hx0 hy0 hx1 hy1
+    lassign [list [expr {$xs + 1.43}] [expr {$y0 - 0.3}] [expr {$x + 0.3}] [expr {$y1 + 0.3}]] hx0 hy0 hx1 hy1
     foreach a [lrange $segs 0 end-1] b [lrange $segs 1 end] {
         pb nwell [expr {[lindex $a 1] + 0.3}] $hy0 [expr {[lindex $b 0] - 0.3}] $hy1
     }
@@ -274,8 +275,9 @@ proc mosrow {kind tokens} {
 # A row of res_high_po units, each standing between its two heads, in a substrate ring. A resistor cut into
 # units is a serpentine: neighbouring units are joined at their heads in metal1, and only its two ends and
 # its taps rise on stubs.
-proc resrow {tokens} {
-    set x [expr {$::ringw + 0.6}]
+proc resrow {x tokens} {
+    set xs $x
+    set x [expr {$x + $::ringw + 0.6}]
     set top 0
     foreach name $tokens {
         lassign [dict get $::dev $name] model w l nseg - a b
@@ -310,13 +312,14 @@ proc resrow {tokens} {
     set x [expr {$x - $::respitch + 0.6 + $::ringw}]
     set y0 [expr {-2.62 - 0.6 - $::ringw}]
     set y1 [expr {$top + 0.46 + 0.6 + $::ringw}]
-    tapring psd 0 $y0 $x $y1 VSS
-    return [list 0 $y0 $x $y1]
+    tapring psd $xs $y0 $x $y1 VSS
+    return [list $xs $y0 $x $y1]
 }
 
 # A row of MIM capacitors: bottom plate (metal3) out through a tab and a stub down, top plate (metal4) up.
-proc caprow {tokens} {
-    set x 0
+proc caprow {x tokens} {
+    set x [expr {$x + 0.2}]
+    set xs $x
     set top 0
     foreach name $tokens {
         lassign [dict get $::dev $name] model w l - - t b
@@ -339,7 +342,7 @@ proc caprow {tokens} {
         set top [expr {max($top, $l)}]
         set x [expr {$x + $w + $::capgap}]
     }
-    return [list -0.2 -1.6 [expr {$x - $::capgap + 0.2}] [expr {$top + 3.0}]]
+    return [list [expr {$xs - 0.2}] -1.6 [expr {$x - $::capgap + 0.2}] [expr {$top + 3.0}]]
 }
 proc via2 {x y} {
     pb m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
@@ -354,16 +357,26 @@ foreach line [split $sizes \n] {
 }
 set placed [dict create]
 
-# ---- rows, each in a cell of its own ----
+# ---- rows, each in a cell of its own; the blocks of a row stand side by side on one base line ----
 set nrow 0
-foreach {kind tokens} $rows {
+foreach blocks $rows {
     set row $nrow
     set stubs($row) {}
     load row$row
-    switch $kind {
-        cap { set bb($row) [caprow $tokens] }
-        res { set bb($row) [resrow $tokens] }
-        default { set bb($row) [mosrow $kind $tokens] }
+    set x 0
+    set bb($row) {}
+    foreach {kind tokens} $blocks {
+        switch $kind {
+            cap { set b [caprow $x $tokens] }
+            res { set b [resrow $x $tokens] }
+            default { set b [mosrow $x $kind $tokens] }
+        }
+        set x [expr {[lindex $b 2] + $blockgap}]
+        if {$bb($row) ne ""} {
+            lassign $bb($row) bx0 by0 bx1 by1
+            set b [list $bx0 [expr {min($by0, [lindex $b 1])}] [lindex $b 2] [expr {max($by1, [lindex $b 3])}]]
+        }
+        set bb($row) $b
     }
     incr nrow
 }
