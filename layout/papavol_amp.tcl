@@ -5,119 +5,154 @@
 # a metal4 spine at the left. A via is drawn only where a stub or a spine meets its own net's track.
 
 # ---- sizes: name, kind, W, L (um, as in the schematic), units, fingers a unit, then the nets ----
-# MOS: drain gate source body. res (res_high_po, L the whole length): W L units - end end. cap (cap_mim_m3_1): W L - - top bottom.
+# MOS (n, nlvt, p, plvt): drain gate source body. res (res_high_po; L the whole length, cut into units of equal
+# length): end end. cap (cap_mim_m3_1): top plate, bottom plate.
 set sizes {
-  MIPD_P  p     1     0.5  1  1  PDB PD VDD VDD
-  MIPD_N  n     0.5   0.5  1  1  PDB PD VSS VSS
-  MISH_P  p     1     0.5  1  1  SHB SHORT VDD VDD
-  MISH_N  n     0.5   0.5  1  1  SHB SHORT VSS VSS
-  MSH_N   nlvt  10    0.15 1  2  OUTP SHORT OUTN VSS
-  MSH_P   plvt  20    0.35 2  2  OUTP SHB OUTN VDD
-  MNB     n     6     2    1  2  IBN IBN VSS VSS
-  MNB_PD  n     1     0.5  1  1  IBN PD VSS VSS
-  MPB     p     12    2    1  2  IBP IBP VDD VDD
-  MPB_PD  p     1     0.5  1  1  IBP PDB VDD VDD
-  MPNSB   p     12    2    1  2  NSB IBP VDD VDD
-  MNSD    n     24    8    2  2  NSB NSB VSS VSS
-  MNSB_PD n     1     0.5  1  1  NSB PD VSS VSS
-  MNCPS   n     3     2    1  1  VCP IBN VSS VSS
-  MCPD    plvt  0.42  0.85 1  1  VCP VCP VDD VDD
-  MCP_PD  p     1     0.5  1  1  VCP PDB VDD VDD
-  MPCNS   p     6     2    1  2  VCN IBP VDD VDD
-  MCND    n     0.42  2.6  1  1  VCN VCN VSS VSS
-  MCN_PD  n     1     0.5  1  1  VCN PD VSS VSS
-  MPLAD   p     2     0.5  1  1  LT PD VDD VDD
-  MN1     nlvt  40    2    4  2  FT_P VIP SN1 SN1
-  MN2     nlvt  40    2    4  2  FT_N VIN SN2 SN2
-  MP1     plvt  120   0.5  6  2  FB_P VIP SP1 SP1
-  MP2     plvt  120   0.5  6  2  FB_N VIN SP2 SP2
-  MNT     n     12    2    1  2  TN IBN VSS VSS
-  MPT     p     24    2    2  2  TP IBP VDD VDD
-  MSWP    plvt  40    0.5  2  2  NSW VRP TP TP
-  MNM0    n     12    2    1  2  NSW NSW NMS0 VSS
-  MNLIM0  n     16    2    2  2  NMS0 IBN VSS VSS
-  MNM1    n     12    2    1  2  TN NSW NMS VSS
-  MNM2    n     12    2    1  2  TN NSW NMS VSS
-  MNM3    n     12    2    1  2  TN NSW NMS VSS
-  MNLIM   n     48    2    4  2  NMS IBN VSS VSS
-  MNSW_PD n     1     0.5  1  1  NSW PD VSS VSS
-  MSWN    nlvt  40    2    4  2  PSW VRN TN TN
-  MPM0    p     24    2    2  2  PSW PSW PMS0 VDD
-  MPLIM0  p     32    2    2  2  PMS0 IBP VDD VDD
-  MPM1    p     24    2    2  2  TP PSW PMS VDD
-  MPM2    p     24    2    2  2  TP PSW PMS VDD
-  MPM3    p     24    2    2  2  TP PSW PMS VDD
-  MPLIM   p     96    2    6  2  PMS IBP VDD VDD
+  # input stage and its current switches
+  MPT     p     12    2    1  2  TP IBP VDD VDD
+  RDP1    res   2.85  18   1  -  SP1 TP
+  RDP2    res   2.85  18   1  -  SP2 TP
+  MP1     plvt  70    0.5  10 2  FB_P VIP SP1 TP
+  MP2     plvt  70    0.5  10 2  FB_N VIN SP2 TP
+  MN1     nlvt  16    8    2  1  FT_P VIP SN1 TN
+  MN2     nlvt  16    8    2  1  FT_N VIN SN2 TN
+  RDN1    res   2.85  18   1  -  TN SN1
+  RDN2    res   2.85  18   1  -  TN SN2
+  MNT     n     18    2    2  2  TN IBN VSS VSS
+  MPLIM   p     48    2    4  2  PMS IBP VDD VDD
+  MPM1    p     36    2    3  2  TP PSW PMS VDD
+  MSWN    nlvt  48    2    4  2  PSW VRN TN TN
+  MPLIM0  p     48    2    4  2  PMS0 IBP VDD VDD
+  MPM0    p     36    2    3  2  PSW PSW PMS0 VDD
   MPSW_PD p     1     0.5  1  1  PSW PDB VDD VDD
-  MPS_P   p     480   4    12 2  FT_P CMC VDD VDD
-  MPS_N   p     480   4    12 2  FT_N CMC VDD VDD
-  MPK_P   plvt  320   2    16 2  A_P VCP FT_P VDD
-  MPK_N   plvt  320   2    16 2  A_N VCP FT_N VDD
-  MNS_P   n     144   8    6  2  FB_P NSB VSS VSS
-  MNS_N   n     144   8    6  2  FB_N NSB VSS VSS
-  MNK_P   n     40    2    2  2  B_P VCN FB_P VSS
-  MNK_N   n     40    2    2  2  B_N VCN FB_N VSS
-  MPAB_P  plvt  24    1    2  2  B_P VABP A_P A_P
-  MPAB_N  plvt  24    1    2  2  B_N VABP A_N A_N
-  MNAB_P  nlvt  3.5   0.5  1  2  A_P VABN B_P B_P
-  MNAB_N  nlvt  3.5   0.5  1  2  A_N VABN B_N B_N
-  MPO_P   plvt  24    1    2  2  OUTP A_P VDD VDD
-  MPO_N   plvt  24    1    2  2  OUTN A_N VDD VDD
-  MNO_P   nlvt  10    0.5  1  2  OUTP B_P VSS VSS
-  MNO_N   nlvt  10    0.5  1  2  OUTN B_N VSS VSS
+  MPLIMC  p     48    2    4  2  PMSC IBP VDD VDD
+  MPCN    p     36    2    3  2  NCN PSW PMSC VDD
+  MNCD    n     24    4    2  2  NCN NCN VSS VSS
+  MNCN_P  n     24    4    2  2  FB_P NCN VSS VSS
+  MNCN_N  n     24    4    2  2  FB_N NCN VSS VSS
+  MNCN_PD n     1     0.5  1  1  NCN PD VSS VSS
+  MPRN    p     3     2    1  1  VRN IBP VDD VDD
+  MNRN    nlvt  1.5   2    1  1  VRN VRN VSS VSS
+  MSWP    plvt  40    0.5  4  2  NSW VRP TP TP
+  MNM1    n     54    2    6  2  TN NSW NMS VSS
+  MNLIM   n     72    2    8  2  NMS IBN VSS VSS
+  MNSW_PD n     1     0.5  1  1  NSW PD VSS VSS
+  MNM0    n     6     2    1  1  NSW NSW NMS0 VSS
+  MNLIM0  n     8     2    1  2  NMS0 IBN VSS VSS
+  MPCD    p     16    4    1  2  PCP PCP VDD VDD
+  MNCP    n     6     2    1  1  PCP NSW NMSC VSS
+  MNLIMC  n     8     2    1  2  NMSC IBN VSS VSS
+  MPCP_P  p     80    4    4  2  FT_P PCP VDD VDD
+  MPCP_N  p     80    4    4  2  FT_N PCP VDD VDD
+  MPCP_PD p     1     0.5  1  1  PCP PDB VDD VDD
+  MPRP    plvt  1     0.5  1  1  RP1 RP1 VDD VDD
+  RRP     res   0.35  50   2  -  VRP RP1
+  MNRP    n     1.5   2    1  1  VRP IBN VSS VSS
+  # summing (folded cascode)
+  MPSF_P  p     56    8    2  2  FT_P VPF VDD VDD
+  MPSF_N  p     56    8    2  2  FT_N VPF VDD VDD
+  MPSC_P  p     6     4    2  1  FT_P CMC VDD VDD
+  MPSC_N  p     6     4    2  1  FT_N CMC VDD VDD
+  MPK_P   plvt  80    1    4  2  A_P VCP FT_P VDD
+  MPK_N   plvt  80    1    4  2  A_N VCP FT_N VDD
+  MNK_P   n     20    1    2  2  B_P VCN FB_P VSS
+  MNK_N   n     20    1    2  2  B_N VCN FB_N VSS
+  MNS_P   n     24    8    2  2  FB_P NSB VSS VSS
+  MNS_N   n     24    8    2  2  FB_N NSB VSS VSS
+  CCT_P   cap   33    33   -  -  OUTP FT_P
+  CCT_N   cap   33    33   -  -  OUTN FT_N
+  CCB_P   cap   33    33   -  -  OUTP FB_P
+  CCB_N   cap   33    33   -  -  OUTN FB_N
+  # output stage with its class-AB control, Cf, SHORT
+  MPAB_P  plvt  12    1    1  2  B_P VABP A_P A_P
+  MPAB_N  plvt  12    1    1  2  B_N VABP A_N A_N
+  MNAB_P  nlvt  3     0.5  1  1  A_P VABN B_P B_P
+  MNAB_N  nlvt  3     0.5  1  1  A_N VABN B_N B_N
+  MPO_P   plvt  48    1    4  2  OUTP A_P VDD VDD
+  MPO_N   plvt  48    1    4  2  OUTN A_N VDD VDD
+  MNO_P   nlvt  16    0.5  2  2  OUTP B_P VSS VSS
+  MNO_N   nlvt  16    0.5  2  2  OUTN B_N VSS VSS
   MA_PD_P p     1     0.5  1  1  A_P PDB VDD VDD
   MA_PD_N p     1     0.5  1  1  A_N PDB VDD VDD
   MB_PD_P n     1     0.5  1  1  B_P PD VSS VSS
   MB_PD_N n     1     0.5  1  1  B_N PD VSS VSS
-  MPD1    plvt  2     1    1  1  X1 X1 VDD VDD
-  MPD2    plvt  4.8   1    1  2  VABP VABP X1 X1
+  MPD1    plvt  3.3   1    1  1  X1 X1 VDD VDD
+  MPD2    plvt  9     1    1  1  VABP VABP X1 X1
   MABS_N  n     3     2    1  1  VABP IBN VSS VSS
   MABP_PD p     1     0.5  1  1  VABP PDB VDD VDD
-  MND1    nlvt  0.8333 0.5 1  1  Y1 Y1 VSS VSS
-  MND2    nlvt  0.7   0.5  1  1  VABN VABN Y1 Y1
-  MABS_P  p     6     2    1  2  VABN IBP VDD VDD
+  MND1    nlvt  1.4   0.5  1  1  Y1 Y1 VSS VSS
+  MND2    nlvt  2.8   0.5  1  1  VABN VABN Y1 Y1
+  MABS_P  p     6     2    1  1  VABN IBP VDD VDD
   MABN_PD n     1     0.5  1  1  VABN PD VSS VSS
-  MCM1    nlvt  2     2    2  1  CMC CMS TCM VSS
-  MCM2    nlvt  2     2    2  1  CMD VCMREF TCM VSS
-  MCMT    n     18    2    1  2  TCM IBN VSS VSS
-  MCD1    p     120   4    6  2  CMC CMC VDD VDD
-  MCD2    p     120   4    6  2  CMD CMD VDD VDD
-  MCMC_PD p     1     0.5  1  1  CMC PDB VDD VDD
-  MCMD_PD p     1     0.5  1  1  CMD PDB VDD VDD
-  RLAD    res   0.35  1200 40 -  VSS LT
-  RDN1    res   2.85  42   1  -  TN SN1
-  RDN2    res   2.85  42   1  -  TN SN2
-  RDP1    res   2.85  42   1  -  SP1 TP
-  RDP2    res   2.85  42   1  -  SP2 TP
-  RCM_P   res   0.35  200  5  -  CMS OUTP
-  RCM_N   res   0.35  200  5  -  CMS OUTN
-  CCT_P   cap   36    36   -  -  OUTP FT_P
-  CCB_P   cap   36    36   -  -  OUTP FB_P
-  CCT_N   cap   36    36   -  -  OUTN FT_N
-  CCB_N   cap   36    36   -  -  OUTN FB_N
+  MSH_N   nlvt  10    0.15 1  2  OUTP SHORT OUTN VSS
+  MSH_P   plvt  20    0.35 2  2  OUTP SHB OUTN VDD
+  MISH_P  p     1     0.5  1  1  SHB SHORT VDD VDD
+  MISH_N  n     0.5   0.5  1  1  SHB SHORT VSS VSS
   CF_P    cap   27    27   -  -  OUTN VIP
   CF_N    cap   27    27   -  -  OUTP VIN
-  CCM_P   cap   12    12   -  -  OUTP CMS
-  CCM_N   cap   12    12   -  -  OUTN CMS
+  # CMFB with its VDD/2 reference
+  RCM_P   res   0.35  200  8  -  CMS OUTP
+  RCM_N   res   0.35  200  8  -  CMS OUTN
+  MCST    p     12    2    1  2  TCS IBP VDD VDD
+  MCS1    plvt  20    0.35 2  2  CMD CMS TCS TCS
+  MCN1    n     1     2    2  1  CMD CMD VSS VSS
+  MCS2    plvt  20    0.35 2  2  CMN VCMREF TCS TCS
+  MCN2    n     1     2    2  1  CMN CMN VSS VSS
+  MCNF    n     1.5   2    1  1  CMN IBN VSS VSS
+  MCD     p     6     4    2  1  CMC CMC VDD VDD
+  MCX     n     2     2    1  1  CMC CMN VSS VSS
+  MCMN_PD n     1     0.5  1  1  CMN PD VSS VSS
+  MCMC_PD p     1     0.5  1  1  CMC PDB VDD VDD
+  MPLAD   p     2     0.5  1  1  LT PD VDD VDD
+  RLAD    res   0.35  1000 40 -  VSS LT
+  # bias and power-down
+  MNB     n     6     2    1  1  IBN IBN VSS VSS
+  MNB_PD  n     1     0.5  1  1  IBN PD VSS VSS
+  MPB     p     12    2    1  2  IBP IBP VDD VDD
+  MPB_PD  p     1     0.5  1  1  IBP PDB VDD VDD
+  MIPD_P  p     1     0.5  1  1  PDB PD VDD VDD
+  MIPD_N  n     0.5   0.5  1  1  PDB PD VSS VSS
+  MPNS    p     5.6   2    1  1  NSB IBP VDD VDD
+  MNSK    n     6.67  1    1  1  NSB VCN NSX VSS
+  MNSD    n     8     8    1  1  NSX NSB VSS VSS
+  MNSB_PD n     1     0.5  1  1  NSB PD VSS VSS
+  MPFD    p     16    8    1  2  PFX PFB VDD VDD
+  MPFK    plvt  18    1    1  2  PFB VCP PFX VDD
+  MNFSK   n     3.5   2    1  1  PFB VCN PFS VSS
+  MNFS    n     3.5   2    1  1  PFS IBN VSS VSS
+  MPFB_PD p     1     0.5  1  1  PFB PDB VDD VDD
+  RF      res   0.35  200  8  -  VPF PFB
+  CFF     cap   20    20   -  -  VPF VDD
+  MPF_PD  p     1     0.5  1  1  VPF PDB VDD VDD
+  MCPD    plvt  0.42  0.8  1  1  VCP VCP VDD VDD
+  MNCPS   n     3     2    1  1  VCP IBN VSS VSS
+  MCP_PD  p     1     0.5  1  1  VCP PDB VDD VDD
+  MPCNS   p     6     2    1  1  VCN IBP VDD VDD
+  MCND    n     0.42  2.6  1  1  VCN VCN VSS VSS
+  MCN_PD  n     1     0.5  1  1  VCN PD VSS VSS
 }
 # Ends of a resistor cut into units that are nets of the schematic: end k lies between units k-1 and k.
-set taps {RLAD {17 VRN 20 VCMREF 23 VRP}}
+set taps {RLAD {20 VCMREF}}
 
 # ---- rows, bottom to top; in each, blocks left to right: kind (n: substrate NMOS, ni: NMOS in deep n-well,
-# p: PMOS, res, cap) and units. NAME*k is k units of NAME; D is a dummy unit (every end on its neighbour's body).
+# p: PMOS, res, cap) and units. NAME*k is k units of NAME; -NAME is a dummy unit shaped as NAME, every end on
+# its body.
 set rows {
-  {cap {CCT_P CCB_P CCT_N CCB_N CF_P CF_N CCM_P CCM_N}}
-  {res {RLAD RDN1 RDN2 RDP1 RDP2 RCM_P RCM_N} n {D MNS_P*3 MNS_N*6 MNS_P*3 D}}
-  {n {D MNK_P MNK_N*2 MNK_P D MNSD*2 MNT MNM0 MNM1 MNM2 MNM3 MNLIM0*2 MNLIM*4 MCMT}
-   n {MIPD_N MISH_N MSH_N MNB MNB_PD MNSB_PD MNCPS MCND MCN_PD MNSW_PD MB_PD_P MB_PD_N MABS_N MABN_PD
-      MNO_P MNO_N MND1 D MCM1 MCM2 MCM2 MCM1 D}}
-  {ni {D MN1 MN2*2 MN1*2 MN2*2 MN1 D MSWN*4 MNAB_P MNAB_N MND2}
-   p {MIPD_P MISH_P MSH_P*2 MPB MPB_PD MPNSB MCPD MCP_PD MPCNS MPLAD MPSW_PD MA_PD_P MA_PD_N MABP_PD MABS_P
-      MCMC_PD MCMD_PD}}
-  {p {D MP1 MP2*2 MP1*2 MP2*2 MP1*2 MP2*2 MP1 D MSWP*2 MPAB_P*2 MPAB_N*2 MPD2 MPD1}}
-  {p {D MPK_P*4 MPK_N*8 MPK_P*8 MPK_N*8 MPK_P*4 D}}
-  {p {D MPS_P*3 MPS_N*6 MPS_P*6 MPS_N*6 MPS_P*3 D}}
-  {p {D MCD1*3 MCD2*6 MCD1*3 D MPT*2 MPM0*2 MPM1*2 MPM2*2 MPM3*2 MPLIM0*2 MPLIM*6 MPO_P*2 MPO_N*2}}
+  {cap {CCT_P CCB_P CCT_N CCB_N CF_P CF_N CFF}}
+  {res {RDN1 RDN2 RDP1 RDP2 RRP RCM_P RCM_N RF RLAD}
+   ni {-MN1 MN1 MN2 MN2 MN1 -MN1 MSWN*4 MNAB_P MNAB_N MND2}}
+  {n {-MNS_P MNS_P MNS_N MNS_N MNS_P -MNS_P -MNCN_P MNCN_P MNCN_N MNCD MNCD MNCN_N MNCN_P -MNCN_P
+      -MNK_P MNK_P MNK_N MNK_N MNK_P -MNK_P}}
+  {n {MNT*2 MNM0 MNM1*6 MNCP MNLIM0 MNLIM*8 MNLIMC MNRP MNSW_PD MNB MNB_PD MIPD_N MISH_N MB_PD_P MB_PD_N
+      MABN_PD MNCN_PD MCN_PD MNSB_PD MCMN_PD MABS_N MNCPS MCND MNFSK MNFS MNSK MNSD
+      -MCN1 MCN1 MCN2 MCN2 MCN1 -MCN1 MCNF MCX MNO_P*2 MNO_N*2 MSH_N MNRN MND1}}
+  {p {-MP1 MP1 MP2 MP2 MP1 MP1 MP2 MP2 MP1 MP1 MP2 MP2 MP1 MP1 MP2 MP2 MP1 MP1 MP2 MP2 MP1 -MP1 MSWP*4
+      -MCS1 MCS1 MCS2 MCS2 MCS1 -MCS1 MCST MPT MPRN MPB MPNS MPCNS MABS_P MPRP MCPD MSH_P*2 MPLAD
+      -MPK_P MPK_P MPK_N MPK_N MPK_P MPK_P MPK_N MPK_N MPK_P -MPK_P MPO_P*4 MPO_N*4 MPAB_P MPAB_N MPD2 MPD1}}
+  {p {-MPSF_P MPSF_P MPSF_N MPSF_N MPSF_P -MPSF_P -MPSC_P MPSC_P MPSC_N MCD MCD MPSC_N MPSC_P -MPSC_P
+      MPFD MPFK MPSW_PD MPCP_PD MA_PD_P MA_PD_N MABP_PD MISH_P MCMC_PD MPB_PD MIPD_P MPFB_PD MPF_PD MCP_PD}}
+  {p {-MPCP_P MPCP_P MPCP_N MPCP_N MPCP_P MPCP_P MPCP_N MPCP_N MPCP_P -MPCP_P MPCD
+      MPM0*3 MPM1*3 MPCN*3 MPLIM0*4 MPLIM*4 MPLIMC*4}}
 }
 set ports {VIP VIN OUTP OUTN IBN IBP PD SHORT VDD VSS}
 
@@ -216,17 +251,15 @@ proc mosrow {x kind tokens} {
         if {![regexp {^(\w+)\*(\d+)$} $t -> name k]} { set name $t; set k 1 }
         for {set i 0} {$i < $k} {incr i} { lappend units $name }
     }
-    set n [llength $units]
     set list {}
-    for {set i 0} {$i < $n} {incr i} {
-        set j $i
-        while {$j < $n && [lindex $units $j] eq "D"} { incr j }
-        if {$j == $n} { while {[lindex $units $j] in {D {}}} { incr j -1 } }
-        lassign [dict get $::dev [lindex $units $j]] model w l nu nf d g s b
-        set wf [expr {round($w / ($nu * $nf) * 200.0) / 200.0}]
-        if {$i != $j} { lassign [list $b $b $b] d g s } else { dict incr ::placed [lindex $units $j] }
+    foreach u $units {
+        set name [string trimleft $u -]
+        lassign [dict get $::dev $name] model w l nu nf d g s b
+        set wf [expr {round(double($w) / ($nu * $nf) * 200.0) / 200.0}]
+        if {$u ne $name} { lassign [list $b $b $b] d g s } else { dict incr ::placed $name }
         lappend list [list $model $l $wf $nf $d $g $s $b]
     }
+    set n [llength $list]
     set wmax 0
     foreach u $list { set wmax [expr {max($wmax, [lindex $u 2])}] }
     set y0 [expr {-0.715 - $::inm - $::ringw}]
@@ -282,7 +315,7 @@ proc resrow {x tokens} {
     foreach name $tokens {
         lassign [dict get $::dev $name] model w l nseg - a b
         dict incr ::placed $name
-        set lb [expr {$l / $nseg - 0.16}]
+        set lb [expr {double($l) / $nseg - 0.16}]
         set m [expr {$w / 2 - 0.08}]
         for {set k 0} {$k < $nseg} {incr k} {
             set xc [expr {$x + $w / 2}]
@@ -353,7 +386,7 @@ proc via2 {x y} {
 # ---- the table ----
 set dev [dict create]
 foreach line [split $sizes \n] {
-    if {[llength $line]} { dict set dev [lindex $line 0] [lrange $line 1 end] }
+    if {[llength $line] && ![string match #* [lindex $line 0]]} { dict set dev [lindex $line 0] [lrange $line 1 end] }
 }
 set placed [dict create]
 
@@ -371,6 +404,7 @@ foreach blocks $rows {
             res { set b [resrow $x $tokens] }
             default { set b [mosrow $x $kind $tokens] }
         }
+        puts [format "row %d %s: %.1f x %.1f um" $row $kind [expr {[lindex $b 2] - [lindex $b 0]}] [expr {[lindex $b 3] - [lindex $b 1]}]]
         set x [expr {[lindex $b 2] + $blockgap}]
         if {$bb($row) ne ""} {
             lassign $bb($row) bx0 by0 bx1 by1
@@ -394,7 +428,9 @@ for {set r 0} {$r < $nrow} {incr r} {
     foreach side {dn up} {
         set nets {}
         foreach s $stubs($r) { if {[lindex $s 0] eq $side} { lappend nets [lindex $s 3] } }
+        # neighbours in name order (a net's P and N halves) go to opposite halves of the channel
         set nets [lsort -unique $nets]
+        set nets [concat [lmap {a b} $nets {set a}] [lmap {a b} $nets {if {$b eq ""} continue; set b}]]
         set chnets($r,$side) $nets
         foreach net $nets { dict lappend inchan $net $r,$side }
     }
