@@ -18,3 +18,27 @@ Design failures met while drawing papavol_amp with `layout/papavol_amp.tcl`, eac
 - Run: as above, met1.2 at a 2.85 um head.
 - Cause: the via pad above the head's metal1 left a 0.135 um gap beside the 0.23 um strap.
 - Fix: the via sits 0.3 um beyond the head.
+
+## Magic DRC: zero-width diffusion in half-micron units (2026-12-23)
+- Run: Magic drc(full) on the first build of the topology's table (wt-amp 4b25b84): diff/tap.1, li.1, poly.4
+  and li.6 at the CMFB loads MCN1/MCN2 (W 1 in two units).
+- Cause: the finger width was computed as W/(units x fingers) in Tcl integer arithmetic: 1/2 = 0.
+- Fix: double() in the finger width and in a resistor unit's length.
+
+## Coupling between a net's two halves (2026-12-23)
+- Run: `signoff extract signoff/papavol_amp.toml papavol_amp`, wiring capacitors summed by net pair:
+  FT_P-FT_N 108 fF, B_P-B_N 109 fF, A_P-A_N 98 fF, VIP-VIN 67 fF.
+- Cause: tracks were in name order, so each P net ran beside its N twin over the whole channel.
+- Fix: the even places of the name order first, then the odd ones, so twins sit half a channel apart; the
+  couplings above fell under the five largest of each net (FT_P's largest is now OUTP, 94 fF, the MIM's own).
+
+## Notes on the extraction
+- Magic counts metal4 over metal3 across a MIM capacitor's whole area (84 aF/um2): about 94 fF beside each
+  33 x 33 um capacitor and 63 fF beside each Cf, in parallel with the MIM device itself (about 4%).
+- A res_high_po cut into units carries a contact head at each end of each unit (about 0.7 kOhm each at
+  W 0.35): RCM_P/N, RF and the ladder are about 5% above their schematic values, RRP about 3% (the
+  ladder's taps and the CM sense stay symmetric).
+- gm against input common mode, extracted against schematic (wt-amp 91fc099 gm bench, tt, 2026-12-23):
+  gm(VDD/2) 81-83 uS against 92 uS (the bench reads gm through Cc, and the wiring adds to Cc), and the
+  largest deviation 16.0% against 13.9%: the p-pair end rises by about 2 points (1.160 against 1.139 at
+  1.40 V) and the n-pair end falls by 1.4 points.
