@@ -18,7 +18,7 @@ set sizes {
   MN2     nlvt  16    8    2  1  FT_N VIN SN2 TN
   RDN1    res   2.85  18   1  -  TN SN1
   RDN2    res   2.85  18   1  -  TN SN2
-  MNT     n     18    2    2  2  TN IBN VSS VSS
+  MNT     n     36    2    3  2  TN IBN VSS VSS
   MPLIM   p     48    2    4  2  PMS IBP VDD VDD
   MPM1    p     36    2    3  2  TP PSW PMS VDD
   MSWN    nlvt  48    2    4  2  PSW VRN TN TN
@@ -27,30 +27,33 @@ set sizes {
   MPSW_PD p     1     0.5  1  1  PSW PDB VDD VDD
   MPLIMC  p     48    2    4  2  PMSC IBP VDD VDD
   MPCN    p     36    2    3  2  NCN PSW PMSC VDD
-  MNCD    n     24    4    2  2  NCN NCN VSS VSS
-  MNCN_P  n     24    4    2  2  FB_P NCN VSS VSS
-  MNCN_N  n     24    4    2  2  FB_N NCN VSS VSS
+  MNCD    n     12    2    2  1  NCX NCN VSS VSS
+  MNCDK   n     12    1    1  2  NCN VCN NCX VSS
+  MNCN_P  n     12    2    2  1  FB_P NCN VSS VSS
+  MNCN_N  n     12    2    2  1  FB_N NCN VSS VSS
   MNCN_PD n     1     0.5  1  1  NCN PD VSS VSS
   MPRN    p     3     2    1  1  VRN IBP VDD VDD
-  MNRN    nlvt  1.5   2    1  1  VRN VRN VSS VSS
+  MNRN    nlvt  4     2    1  1  RN1 RN1 VSS VSS
+  RRN     res   0.35  89   4  -  RN1 VRN
   MSWP    plvt  40    0.5  4  2  NSW VRP TP TP
   MNM1    n     54    2    6  2  TN NSW NMS VSS
-  MNLIM   n     72    2    8  2  NMS IBN VSS VSS
+  MNLIM   n     144   2    12 2  NMS IBN VSS VSS
   MNSW_PD n     1     0.5  1  1  NSW PD VSS VSS
   MNM0    n     6     2    1  1  NSW NSW NMS0 VSS
-  MNLIM0  n     8     2    1  2  NMS0 IBN VSS VSS
-  MPCD    p     16    4    1  2  PCP PCP VDD VDD
+  MNLIM0  n     16    2    2  2  NMS0 IBN VSS VSS
+  MPCD    p     8     2    2  1  PCX PCP VDD VDD
+  MPCDK   plvt  8     1    1  2  PCP VCP PCX VDD
   MNCP    n     6     2    1  1  PCP NSW NMSC VSS
-  MNLIMC  n     8     2    1  2  NMSC IBN VSS VSS
-  MPCP_P  p     80    4    4  2  FT_P PCP VDD VDD
-  MPCP_N  p     80    4    4  2  FT_N PCP VDD VDD
+  MNLIMC  n     16    2    2  2  NMSC IBN VSS VSS
+  MPCP_P  p     40    2    4  2  FT_P PCP VDD VDD
+  MPCP_N  p     40    2    4  2  FT_N PCP VDD VDD
   MPCP_PD p     1     0.5  1  1  PCP PDB VDD VDD
   MPRP    plvt  1     0.5  1  1  RP1 RP1 VDD VDD
   RRP     res   0.35  50   2  -  VRP RP1
-  MNRP    n     1.5   2    1  1  VRP IBN VSS VSS
+  MNRP    n     3     2    1  1  VRP IBN VSS VSS
   # summing (folded cascode)
-  MPSF_P  p     56    8    2  2  FT_P VPF VDD VDD
-  MPSF_N  p     56    8    2  2  FT_N VPF VDD VDD
+  MPSF_P  p     48    8    2  2  FT_P VPF VDD VDD
+  MPSF_N  p     48    8    2  2  FT_N VPF VDD VDD
   MPSC_P  p     6     4    2  1  FT_P CMC VDD VDD
   MPSC_N  p     6     4    2  1  FT_N CMC VDD VDD
   MPK_P   plvt  80    1    4  2  A_P VCP FT_P VDD
@@ -78,7 +81,7 @@ set sizes {
   MB_PD_N n     1     0.5  1  1  B_N PD VSS VSS
   MPD1    plvt  3.3   1    1  1  X1 X1 VDD VDD
   MPD2    plvt  9     1    1  1  VABP VABP X1 X1
-  MABS_N  n     3     2    1  1  VABP IBN VSS VSS
+  MABS_N  n     6     2    1  1  VABP IBN VSS VSS
   MABP_PD p     1     0.5  1  1  VABP PDB VDD VDD
   MND1    nlvt  1.4   0.5  1  1  Y1 Y1 VSS VSS
   MND2    nlvt  2.8   0.5  1  1  VABN VABN Y1 Y1
@@ -98,7 +101,7 @@ set sizes {
   MCN1    n     1     2    2  1  CMD CMD VSS VSS
   MCS2    plvt  20    0.35 2  2  CMN VCMREF TCS TCS
   MCN2    n     1     2    2  1  CMN CMN VSS VSS
-  MCNF    n     1.5   2    1  1  CMN IBN VSS VSS
+  MCNF    n     2.6   2    1  1  CMN IBN VSS VSS
   MCD     p     6     4    2  1  CMC CMC VDD VDD
   MCX     n     2     2    1  1  CMC CMN VSS VSS
   MCMN_PD n     1     0.5  1  1  CMN PD VSS VSS
@@ -106,7 +109,7 @@ set sizes {
   MPLAD   p     2     0.5  1  1  LT PD VDD VDD
   RLAD    res   0.35  1000 40 -  VSS LT
   # bias and power-down
-  MNB     n     6     2    1  1  IBN IBN VSS VSS
+  MNB     n     12    2    1  2  IBN IBN VSS VSS
   MNB_PD  n     1     0.5  1  1  IBN PD VSS VSS
   MPB     p     12    2    1  2  IBP IBP VDD VDD
   MPB_PD  p     1     0.5  1  1  IBP PDB VDD VDD
@@ -118,14 +121,14 @@ set sizes {
   MNSB_PD n     1     0.5  1  1  NSB PD VSS VSS
   MPFD    p     16    8    1  2  PFX PFB VDD VDD
   MPFK    plvt  18    1    1  2  PFB VCP PFX VDD
-  MNFSK   n     3.5   2    1  1  PFB VCN PFS VSS
-  MNFS    n     3.5   2    1  1  PFS IBN VSS VSS
+  MNFSK   n     7     2    1  1  PFB VCN PFS VSS
+  MNFS    n     7     2    1  1  PFS IBN VSS VSS
   MPFB_PD p     1     0.5  1  1  PFB PDB VDD VDD
-  RF      res   0.35  200  8  -  VPF PFB
+  RF      res   0.35  50   2  -  VPF PFB
   CFF     cap   20    20   -  -  VPF VDD
   MPF_PD  p     1     0.5  1  1  VPF PDB VDD VDD
   MCPD    plvt  0.42  0.8  1  1  VCP VCP VDD VDD
-  MNCPS   n     3     2    1  1  VCP IBN VSS VSS
+  MNCPS   n     6     2    1  1  VCP IBN VSS VSS
   MCP_PD  p     1     0.5  1  1  VCP PDB VDD VDD
   MPCNS   p     6     2    1  1  VCN IBP VDD VDD
   MCND    n     0.42  2.6  1  1  VCN VCN VSS VSS
@@ -139,19 +142,19 @@ set taps {RLAD {20 VCMREF}}
 # its body.
 set rows {
   {cap {CCT_P CCB_P CCT_N CCB_N CF_P CF_N CFF}}
-  {res {RDN1 RDN2 RDP1 RDP2 RRP RCM_P RCM_N RF RLAD}
+  {res {RDN1 RDN2 RDP1 RDP2 RRP RRN RCM_P RCM_N RF RLAD}
    ni {-MN1 MN1 MN2 MN2 MN1 -MN1 MSWN*4 MNAB_P MNAB_N MND2}}
-  {n {-MNS_P MNS_P MNS_N MNS_N MNS_P -MNS_P -MNCN_P MNCN_P MNCN_N MNCD MNCD MNCN_N MNCN_P -MNCN_P
-      -MNK_P MNK_P MNK_N MNK_N MNK_P -MNK_P}}
-  {n {MNT*2 MNM0 MNM1*6 MNCP MNLIM0 MNLIM*8 MNLIMC MNRP MNSW_PD MNB MNB_PD MIPD_N MISH_N MB_PD_P MB_PD_N
-      MABN_PD MNCN_PD MCN_PD MNSB_PD MCMN_PD MABS_N MNCPS MCND MNFSK MNFS MNSK MNSD
-      -MCN1 MCN1 MCN2 MCN2 MCN1 -MCN1 MCNF MCX MNO_P*2 MNO_N*2 MSH_N MNRN MND1}}
+  {n {-MNS_P MNS_P MNS_N MNS_N MNS_P -MNS_P -MNCN_P MNCN_P MNCN_N MNCD MNCD MNCN_N MNCN_P -MNCN_P MNCDK
+      -MNK_P MNK_P MNK_N MNK_N MNK_P -MNK_P -MCN1 MCN1 MCN2 MCN2 MCN1 -MCN1 MCNF MCX
+      MNO_P*2 MNO_N*2 MSH_N MNRN MND1}}
+  {n {MNT*3 MNM0 MNM1*6 MNCP MNLIM0*2 MNLIM*12 MNLIMC*2 MNRP MNSW_PD MNB MNB_PD MIPD_N MISH_N MB_PD_P MB_PD_N
+      MABN_PD MNCN_PD MCN_PD MNSB_PD MCMN_PD MABS_N MNCPS MCND MNFSK MNFS MNSK MNSD}}
   {p {-MP1 MP1 MP2 MP2 MP1 MP1 MP2 MP2 MP1 MP1 MP2 MP2 MP1 MP1 MP2 MP2 MP1 MP1 MP2 MP2 MP1 -MP1 MSWP*4
       -MCS1 MCS1 MCS2 MCS2 MCS1 -MCS1 MCST MPT MPRN MPB MPNS MPCNS MABS_P MPRP MCPD MSH_P*2 MPLAD
       -MPK_P MPK_P MPK_N MPK_N MPK_P MPK_P MPK_N MPK_N MPK_P -MPK_P MPO_P*4 MPO_N*4 MPAB_P MPAB_N MPD2 MPD1}}
   {p {-MPSF_P MPSF_P MPSF_N MPSF_N MPSF_P -MPSF_P -MPSC_P MPSC_P MPSC_N MCD MCD MPSC_N MPSC_P -MPSC_P
       MPFD MPFK MPSW_PD MPCP_PD MA_PD_P MA_PD_N MABP_PD MISH_P MCMC_PD MPB_PD MIPD_P MPFB_PD MPF_PD MCP_PD}}
-  {p {-MPCP_P MPCP_P MPCP_N MPCP_N MPCP_P MPCP_P MPCP_N MPCP_N MPCP_P -MPCP_P MPCD
+  {p {-MPCP_P MPCP_P MPCP_N MPCP_N MPCP_P MPCD MPCD MPCP_P MPCP_N MPCP_N MPCP_P -MPCP_P MPCDK
       MPM0*3 MPM1*3 MPCN*3 MPLIM0*4 MPLIM*4 MPLIMC*4}}
 }
 set ports {VIP VIN OUTP OUTN IBN IBP PD SHORT VDD VSS}

@@ -38,7 +38,11 @@ Design failures met while drawing papavol_amp with `layout/papavol_amp.tcl`, eac
 - A res_high_po cut into units carries a contact head at each end of each unit (about 0.7 kOhm each at
   W 0.35): RCM_P/N, RF and the ladder are about 5% above their schematic values, RRP about 3% (the
   ladder's taps and the CM sense stay symmetric).
-- gm against input common mode, extracted against schematic (wt-amp 91fc099 gm bench, tt, 2026-12-23):
-  gm(VDD/2) 81-83 uS against 92 uS (the bench reads gm through Cc, and the wiring adds to Cc), and the
-  largest deviation 16.0% against 13.9%: the p-pair end rises by about 2 points (1.160 against 1.139 at
-  1.40 V) and the n-pair end falls by 1.4 points.
+- gm against input common mode, extracted against schematic (wt-amp 91fc099, its gm bench, tt,
+  2026-12-23): gm(VDD/2) 81-83 uS against 92 uS (the bench reads gm through Cc, and the wiring adds to
+  Cc), and the largest deviation 16.0% against 13.9%: the p-pair end rose by about 2 points (1.160
+  against 1.139 at 1.40 V) and the n-pair end fell by 1.4 points.
+- The same on wt-amp a2ccebb (`signoff run signoff/papavol_amp.toml` and `signoff sim
+  signoff/papavol_amp.toml gm --corner C --schematic`, 2026-12-23): gm_dev_pct extracted 14.80 / 18.22 /
+  14.69 % at tt / ss / ff against 13.83 / 18.15 / 14.25 % on the schematic; gm_mid_us 85.2 / 105.7 / 77.1
+  against 93.1 / 118.4 / 84.7.
