@@ -34,7 +34,7 @@ set sizes {
   MNCN_PD n     1     0.5  1  1  NCN PD VSS VSS
   MPRN    p     3     2    1  1  VRN IBP VDD VDD
   MNRN    nlvt  4     2    1  1  RN1 RN1 VSS VSS
-  RRN     res   0.35  89   4  -  RN1 VRN
+  RRN     res   0.35  69   3  -  RN1 VRN
   MSWP    plvt  40    0.5  4  2  NSW VRP TP TP
   MNM1    n     54    2    6  2  TN NSW NMS VSS
   MNLIM   n     144   2    12 2  NMS IBN VSS VSS
@@ -52,8 +52,8 @@ set sizes {
   RRP     res   0.35  50   2  -  VRP RP1
   MNRP    n     3     2    1  1  VRP IBN VSS VSS
   # summing (folded cascode)
-  MPSF_P  p     48    8    2  2  FT_P VPF VDD VDD
-  MPSF_N  p     48    8    2  2  FT_N VPF VDD VDD
+  MPSF_P  p     24    4    2  2  FT_P VPF VDD VDD
+  MPSF_N  p     24    4    2  2  FT_N VPF VDD VDD
   MPSC_P  p     6     4    2  1  FT_P CMC VDD VDD
   MPSC_N  p     6     4    2  1  FT_N CMC VDD VDD
   MPK_P   plvt  80    1    4  2  A_P VCP FT_P VDD
@@ -119,13 +119,13 @@ set sizes {
   MNSK    n     6.67  1    1  1  NSB VCN NSX VSS
   MNSD    n     8     8    1  1  NSX NSB VSS VSS
   MNSB_PD n     1     0.5  1  1  NSB PD VSS VSS
-  MPFD    p     16    8    1  2  PFX PFB VDD VDD
-  MPFK    plvt  18    1    1  2  PFB VCP PFX VDD
-  MNFSK   n     7     2    1  1  PFB VCN PFS VSS
-  MNFS    n     7     2    1  1  PFS IBN VSS VSS
+  MPFD    p     16    4    1  2  PFX PFB VDD VDD
+  MPFK    plvt  36    1    2  2  PFB VCP PFX VDD
+  MNFSK   n     14    2    1  2  PFB VCN PFS VSS
+  MNFS    n     14    2    1  2  PFS IBN VSS VSS
   MPFB_PD p     1     0.5  1  1  PFB PDB VDD VDD
   RF      res   0.35  50   2  -  VPF PFB
-  CFF     cap   20    20   -  -  VPF VDD
+  CFF     cap   14    14   -  -  VPF VDD
   MPF_PD  p     1     0.5  1  1  VPF PDB VDD VDD
   MCPD    plvt  0.42  0.8  1  1  VCP VCP VDD VDD
   MNCPS   n     6     2    1  1  VCP IBN VSS VSS
@@ -153,7 +153,7 @@ set rows {
       -MCS1 MCS1 MCS2 MCS2 MCS1 -MCS1 MCST MPT MPRN MPB MPNS MPCNS MABS_P MPRP MCPD MSH_P*2 MPLAD
       -MPK_P MPK_P MPK_N MPK_N MPK_P MPK_P MPK_N MPK_N MPK_P -MPK_P MPO_P*4 MPO_N*4 MPAB_P MPAB_N MPD2 MPD1}}
   {p {-MPSF_P MPSF_P MPSF_N MPSF_N MPSF_P -MPSF_P -MPSC_P MPSC_P MPSC_N MCD MCD MPSC_N MPSC_P -MPSC_P
-      MPFD MPFK MPSW_PD MPCP_PD MA_PD_P MA_PD_N MABP_PD MISH_P MCMC_PD MPB_PD MIPD_P MPFB_PD MPF_PD MCP_PD}}
+      MPFD MPFK*2 MPSW_PD MPCP_PD MA_PD_P MA_PD_N MABP_PD MISH_P MCMC_PD MPB_PD MIPD_P MPFB_PD MPF_PD MCP_PD}}
   {p {-MPCP_P MPCP_P MPCP_N MPCP_N MPCP_P MPCD MPCD MPCP_P MPCP_N MPCP_N MPCP_P -MPCP_P MPCDK
       MPM0*3 MPM1*3 MPCN*3 MPLIM0*4 MPLIM*4 MPLIMC*4}}
 }

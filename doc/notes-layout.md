@@ -46,3 +46,10 @@ Design failures met while drawing papavol_amp with `layout/papavol_amp.tcl`, eac
   signoff/papavol_amp.toml gm --corner C --schematic`, 2026-12-23): gm_dev_pct extracted 14.80 / 18.22 /
   14.69 % at tt / ss / ff against 13.83 / 18.15 / 14.25 % on the schematic; gm_mid_us 85.2 / 105.7 / 77.1
   against 93.1 / 118.4 / 84.7.
+- The same on wt-amp 9436d50 (sizes only; same commands, 2026-12-23 05:41 UTC): gm_dev_pct extracted
+  15.23 / 15.78 / 14.86 % at tt / ss / ff against 14.15 / 15.00 / 14.26 % on the schematic; gm_mid_us
+  85.1 / 102.0 / 77.2 against 92.8 / 113.1 / 84.7.
+- Wiring capacitance of that extraction (`signoff run signoff/papavol_amp.toml`, pex): 6184 fF in all, of
+  which VSS 2049 and VDD 1479; VIP 233, VIN 207, OUTP 449, OUTN 458, FT_P/N 351/353, FB_P/N 287/268,
+  A_P/N 220/193, B_P/N 248/228, CMC 132, TN 289, TP 255 fF (each net's sum over its wiring capacitors).
+
