@@ -1,95 +1,64 @@
-Papavol gm: input-stage gm against input common mode (papavol_amp with papavol_bias)
-* Specification, gm flatness: the amplifier cell alone (with its bias generator), input common mode
-* stepped from 0.2 V to VDD - 0.2 V in 50 mV steps; gm at each step from a small-signal measurement of
-* the input stage; the figure is the largest |gm/gm(VDD/2) - 1|, in %.
-* VIP = VCM + x/2, VIN = VCM - x/2 with x = -(OUTP - OUTN): unity differential DC feedback holds the
-* outputs in their linear range so that the pairs see their real drain voltages. gm = the sum of the
-* small-signal gm of the four pair devices (both pairs) at each operating point, each reduced by its
-* source degeneration resistor Rs (body tied to the device source, so no gmb): gm/(1+gm*Rs), with Rs
-* taken at the mid-supply operating point as V(source)-V(tail) over Id (the resistor is linear).
-* Review R1: both pairs' currents at VDD/2 (npair_ua_mid, ppair_ua_mid; pair_min_ua the smaller).
-* Device names are the schematic's (xdut.xmn1 ...): this deck reads the schematic netlist.
-.param vcm=0.9 rs=0
+Papavol gm: input-stage gm against input common mode, from terminal quantities (papavol_amp)
+* Specification, gm flatness: the amplifier cell alone with ideal 4 uA bias currents, input common mode
+* stepped from 0.2 V to VDD - 0.2 V in 50 mV steps. Only the cell's terminals are used (review R18), so
+* the same deck runs on the extracted core. A DC loop through a 1e-9 Hz low-pass holds the outputs in
+* their linear range; at 100 kHz the loop is open and the amplifier integrates the input stage's
+* current on its compensation capacitors: gm = 2 pi f |(OUTP - OUTN)/(VIP - VIN)| Cc, with Cc the two
+* compensation capacitors of one side (measured on copies of them in this deck). Figures: gm_dev_pct,
+* the largest |gm/gm(VDD/2) - 1| in %, and gm_mid_us, gm at VDD/2.
+.param vcm=0.9
 VDD VDD 0 {vdd}
 VPD PD 0 0
 VSH SHORT 0 0
-VSSS VSS 0 0
-EIP VIP 0 vol='vcm - 0.5*(v(OUTP)-v(OUTN))'
-EIN VIN 0 vol='vcm + 0.5*(v(OUTP)-v(OUTN))'
-Xdut VIP VIN OUTP OUTN IBN IBP PD SHORT VDD VSS papavol_amp
-Xbias PD IBN IBP BOK VDD VSS papavol_bias
+IBN VDD IBN 4u
+IBP IBP 0 4u
+VAC ACD 0 dc 0 ac 1
+EFL FL 0 OUTP OUTN 1
+RFL FL FL2 1G
+CFL FL2 0 1
+EIP VIP 0 vol='vcm + 0.5*v(ACD) - 0.5*v(FL2)'
+EIN VIN 0 vol='vcm - 0.5*v(ACD) + 0.5*v(FL2)'
+Xdut VIP VIN OUTP OUTN IBN IBP PD SHORT VDD 0 papavol_amp
 RL OUTP OUTN 10k
+* copies of the compensation capacitors (CCT, CCB: 33 x 33 um each, as drawn), to read Cc at the corner
+VCC CCA 0 dc 0 ac 1
+XCC1 CCA 0 sky130_fd_pr__cap_mim_m3_1 W=33 L=33 MF=1
+XCC2 CCA 0 sky130_fd_pr__cap_mim_m3_1 W=33 L=33 MF=1
 .control
 set num_threads=1
+let f0 = 1e5
 let vddv = @VDD[dc]
 let npt = floor((vddv - 0.4)/0.05 + 1e-6) + 1
-let gn1v = vector(npt)
-let gn2v = vector(npt)
-let gp1v = vector(npt)
-let gp2v = vector(npt)
+let gmv = vector(npt)
 let cmv = vector(npt)
-let inv = vector(npt)
-let ipv = vector(npt)
 let k = 0
 while k < npt
   let vc = 0.2 + k*0.05
   alterparam vcm = $&vc
   reset
-  op
-  let g1 = @m.xdut.xmn1.msky130_fd_pr__nfet_01v8_lvt[gm]
-  let g2 = @m.xdut.xmn2.msky130_fd_pr__nfet_01v8_lvt[gm]
-  let g3 = @m.xdut.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm]
-  let g4 = @m.xdut.xmp2.msky130_fd_pr__pfet_01v8_lvt[gm]
-  let gn1v[k] = g1
-  let gn2v[k] = g2
-  let gp1v[k] = g3
-  let gp2v[k] = g4
-  let cmv[k] = vc
-  let inv[k] = @m.xdut.xmn1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]
-  let ipv[k] = (@m.xdut.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmp2.msky130_fd_pr__pfet_01v8_lvt[id])
+  ac lin 1 100k 100k
+  let const.gmv[k] = 2*pi*f0*abs(v(outp) - v(outn))*abs(i(vcc))/(2*pi*f0)
+  let const.cmv[k] = vc
   let k = k + 1
 end
-* reference at VDD/2 (also gives the degeneration resistance: Rs = V(S)-V(T) over Id, linear resistor)
 let vhalf = vddv/2
 alterparam vcm = $&vhalf
 reset
-op
-let gm0 = @m.xdut.xmn1.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xmn2.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xdut.xmp2.msky130_fd_pr__pfet_01v8_lvt[gm]
-let in_mid = @m.xdut.xmn1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xmn2.msky130_fd_pr__nfet_01v8_lvt[id]
-let ip_mid = (@m.xdut.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmp2.msky130_fd_pr__pfet_01v8_lvt[id])
-let ivdd_mid = -i(VDD)
-let rsn = (v(xdut.sn1) - v(xdut.tn))/@m.xdut.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
-let rsp = (v(xdut.tp) - v(xdut.sp1))/@m.xdut.xmp1.msky130_fd_pr__pfet_01v8_lvt[id]
-let gm0 = @m.xdut.xmn1.msky130_fd_pr__nfet_01v8_lvt[gm]/(1+@m.xdut.xmn1.msky130_fd_pr__nfet_01v8_lvt[gm]*rsn) + @m.xdut.xmn2.msky130_fd_pr__nfet_01v8_lvt[gm]/(1+@m.xdut.xmn2.msky130_fd_pr__nfet_01v8_lvt[gm]*rsn) + @m.xdut.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm]/(1+@m.xdut.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm]*rsp) + @m.xdut.xmp2.msky130_fd_pr__pfet_01v8_lvt[gm]/(1+@m.xdut.xmp2.msky130_fd_pr__pfet_01v8_lvt[gm]*rsp)
-let gmv = gn1v/(1+gn1v*rsn) + gn2v/(1+gn2v*rsn) + gp1v/(1+gp1v*rsp) + gp2v/(1+gp2v*rsp)
-let rsnk = rsn/1000
-let rspk = rsp/1000
-echo "rdeg_n_kohm = $&rsnk"
-echo "rdeg_p_kohm = $&rspk"
+ac lin 1 100k 100k
+let gm0 = 2*pi*f0*abs(v(outp) - v(outn))*abs(i(vcc))/(2*pi*f0)
+let cc_pf = 1e12*abs(i(vcc))/(2*pi*f0)
 let k = 0
 while k < npt
-  let r = gmv[k]/gm0
-  let c_ = cmv[k]
-  let g_ = gmv[k]*1e6
-  let n_ = inv[k]*1e6
-  let p_ = ipv[k]*1e6
-  echo "vcm=$&c_ gm_uS=$&g_ ratio=$&r in_uA=$&n_ ip_uA=$&p_"
+  let r = const.gmv[k]/gm0
+  let c_ = const.cmv[k]
+  let g_ = const.gmv[k]*1e6
+  echo "vcm=$&c_ gm_uS=$&g_ ratio=$&r"
   let k = k + 1
 end
-let dev = 100*vecmax(abs(gmv/gm0 - 1))
-let gm0u = gm0*1e6
-let inu = in_mid*1e6
-let ipu = ip_mid*1e6
-let ivu = ivdd_mid*1e6
-echo "gm_mid_uS = $&gm0u"
-echo "gm_dev_pct = $&dev"
-echo "npair_ua_mid = $&inu"
-echo "ppair_ua_mid = $&ipu"
-let pair_min_ua = inu
-if ipu < inu
-  let pair_min_ua = ipu
-end
-echo "pair_min_ua = $&pair_min_ua"
-echo "ivdd_mid_ua = $&ivu"
+let gm_dev_pct = 100*vecmax(abs(const.gmv/gm0 - 1))
+let gm_mid_us = gm0*1e6
+echo "cc_pf = $&cc_pf"
+echo "gm_mid_us = $&gm_mid_us"
+echo "gm_dev_pct = $&gm_dev_pct"
 .endc
 .end

@@ -1,16 +1,20 @@
-Papavol loop: small-step overshoot of the closed loop at every code and in mute (papavol_core)
-* Project figure for review R5 (stability at every code and in mute). A differential current step is
-* injected into the amplifier inputs VIP and VIN (the tap side of the loop), sized per code so that
-* the differential output moves by about 20 mV; the loop's poles set the overshoot. Load: 20 pF
-* differential plus 20 pF from each output to VSS, with 10 kOhm between the outputs; source common
-* mode VDD/2. Overshoot = (peak - final) / final of the output step, in %. A two-pole loop with 60
-* degrees of phase margin overshoots 8.8%: overshoot_max_pct of at most 8.8 stands for 60 degrees.
+Papavol loop: small steps of the differential and common-mode loops at every code and in mute (papavol_core)
+* Differential step (review R5): a differential current step into the amplifier inputs VIP and VIN, sized
+* per code so that the differential output moves by about 20 mV. Common-mode step (review R15): a current
+* step into the amplifier's VDD/2 reference node (xamp.vcmref, the reference of its common-mode loop),
+* which moves the reference by about 10 mV; at every code, in mute, and in mute with SHORT closed. Load:
+* 20 pF from each output to VSS and 10 kOhm || 20 pF between them; source VDD/2 through 100 Ohm per
+* side. Overshoot = (peak - final)/final of the step, in %: a two-pole loop with 60 degrees of phase
+* margin overshoots 8.8%. Common-mode phase margin: .ac with the same reference current; with H the
+* output common mode over the reference voltage, the common-mode loop gain is L = H/(1 - H) (unity
+* feedback: the loop senses the output common mode directly); the margin is 180 + arg(L) where |L| = 1.
 .include ../spice/papavol_core.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-vinp inp 0 {vdd/2}
-vinn inn 0 {vdd/2}
+vsrc src 0 {vdd/2}
+rsp src inp 100
+rsn src inn 100
 rl outp outn 10k
 cl outp outn 20p
 clp outp 0 20p
@@ -23,45 +27,95 @@ vc2 c2 0 0
 vc1 c1 0 0
 vc0 c0 0 0
 xdut inp inn outp outn vdd vss pd c3 c2 c1 c0 mute short bok papavol_core
-* the step: vst rises from 0 to 1 at 2 us; vsc is the current per side, set for each code
+* the steps rise at 2 us; vsc sets the differential current per side, vcs the common-mode current
 vst st 0 pwl(0 0 2u 0 2.002u 1)
-vsc sc 0 1e-7
+vsc sc 0 0
+vcs cs 0 0
 binp 0 xdut.vip i = v(st)*v(sc)
 binn xdut.vin 0 i = v(st)*v(sc)
+bcm 0 xdut.xamp.vcmref i = v(st)*v(cs)
+icm 0 xdut.xamp.vcmref dc 0 ac 1
 
 .control
 set num_threads=1
 let vh = @vdd[dc]
-compose b3 values 0 0 0 0 0 0 0 0 1 0
-compose b2 values 0 0 0 0 1 1 1 1 0 0
-compose b1 values 0 0 1 1 0 0 1 1 0 0
-compose b0 values 0 1 0 1 0 1 0 1 0 0
-compose mu values 0 0 0 0 0 0 0 0 0 1
+* codes 0000..1000, mute, mute with SHORT closed
+compose b3 values 0 0 0 0 0 0 0 0 1 0 0
+compose b2 values 0 0 0 0 1 1 1 1 0 0 0
+compose b1 values 0 0 1 1 0 0 1 1 0 0 0
+compose b0 values 0 1 0 1 0 1 0 1 0 0 0
+compose mu values 0 0 0 0 0 0 0 0 0 1 1
+compose sh values 0 0 0 0 0 0 0 0 0 0 1
 * Rf of each code, plus about 3 kOhm of switch: 10 mV per side
-compose rf values 200.4k 166.2k 133.8k 105k 80.4k 60.6k 45k 33k 24k 0
+compose rf values 200.4k 166.2k 133.8k 105k 80.4k 60.6k 45k 33k 24k 0 0
 let ov = vector(10)
+let cov = vector(11)
+let cpm = vector(11)
 let k = 0
-while k < 10
+while k < 11
   alter vc3 dc = vh*const.b3[k]
   alter vc2 dc = vh*const.b2[k]
   alter vc1 dc = vh*const.b1[k]
   alter vc0 dc = vh*const.b0[k]
   alter vmute dc = vh*const.mu[k]
-  alter vsc dc = 10m/(const.rf[k] + 3k)
-  save outp outn
+  alter vshort dc = vh*const.sh[k]
+  save outp outn xdut.xamp.vcmref
+* differential step (not with SHORT closed: the short holds the differential output)
+  if k < 10
+    alter vsc dc = 10m/(const.rf[k] + 3k)
+    alter vcs dc = 0
+    tran 2n 10u 1u 2n
+    let vd = v(outp) - v(outn)
+    meas tran v0 avg vd from=1.5u to=2u
+    meas tran v1 avg vd from=9.5u to=10u
+    let y = (vd - v0)/(v1 - v0)
+    let const.ov[k] = 100*(vecmax(y) - 1)
+    let o = const.ov[k]
+    let dv = 1000*(v1 - v0)
+    echo "ov$&k = $&o"
+    echo "step_mv_$&k = $&dv"
+  end
+* common-mode step: 40 nA into the reference node
+  alter vsc dc = 0
+  alter vcs dc = 40n
   tran 2n 10u 1u 2n
-  let vd = v(outp) - v(outn)
-  meas tran v0 avg vd from=1.5u to=2u
-  meas tran v1 avg vd from=9.5u to=10u
-  let y = (vd - v0)/(v1 - v0)
-  let const.ov[k] = 100*(vecmax(y) - 1)
-  let o = const.ov[k]
-  let dv = 1000*(v1 - v0)
-  echo "ov$&k = $&o"
-  echo "step_mv_$&k = $&dv"
+  let vc = (v(outp) + v(outn))/2
+  meas tran c0 avg vc from=1.5u to=2u
+  meas tran c1 avg vc from=9.5u to=10u
+  let yc = (vc - c0)/(c1 - c0)
+  let const.cov[k] = 100*(vecmax(yc) - 1)
+  let o = const.cov[k]
+  let dv = 1000*(c1 - c0)
+  echo "cm_ov$&k = $&o"
+  echo "cm_step_mv_$&k = $&dv"
+* common-mode loop gain from the closed-loop reference response
+  alter vcs dc = 0
+  ac dec 20 1k 200meg
+  let h = ((v(outp) + v(outn))/2)/v(xdut.xamp.vcmref)
+  let lg = h/(1 - h)
+  let lgdb = db(lg)
+  let lph = 180/pi*unwrap(cph(lg))
+  meas ac fc when lgdb=0 fall=last
+  meas ac phc find lph at=fc
+  let pmr = 180 + phc
+  while pmr > 180
+    let pmr = pmr - 360
+  end
+  while pmr < -180
+    let pmr = pmr + 360
+  end
+  let const.cpm[k] = pmr
+  let p = const.cpm[k]
+  let fcm = fc/1e6
+  echo "cm_pm$&k = $&p"
+  echo "cm_fc_mhz_$&k = $&fcm"
   let k = k + 1
 end
 let overshoot_max_pct = vecmax(const.ov)
+let cm_overshoot_max_pct = vecmax(const.cov)
+let cm_pm_min_deg = vecmin(const.cpm)
 echo "overshoot_max_pct = $&overshoot_max_pct"
+echo "cm_overshoot_max_pct = $&cm_overshoot_max_pct"
+echo "cm_pm_min_deg = $&cm_pm_min_deg"
 .endc
 .end

@@ -1,13 +1,16 @@
 Papavol noise: differential output noise at 0 dB, 20 Hz to 20 kHz (papavol_core)
 * Specification, noise: code 0000, ideal noiseless sources, load as for THD (10 kOhm || 20 pF between
 * the outputs); .noise of V(OUTP, OUTN) integrated from 20 Hz to 20 kHz, in uVrms. The sources are
-* ideal voltage sources, which make no noise; the strings, the amplifier and the load do.
+* ideal voltage sources, which make no noise; the strings, the amplifier and the load do. The source
+* drives INP and INN through 100 Ohm per side (rsp, rsn), noiseless: source noise is excluded.
 .include ../spice/papavol_core.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-vinp inp 0 dc {vdd/2} ac 1
-vinn inn 0 dc {vdd/2}
+vinp srcp 0 dc {vdd/2} ac 1
+vinn srcn 0 dc {vdd/2}
+rsp srcp inp 100 noisy=0
+rsn srcn inn 100 noisy=0
 rl outp outn 10k
 cl outp outn 20p
 vpd pd 0 0

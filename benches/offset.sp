@@ -1,12 +1,14 @@
 Papavol offset: untrimmed differential output offset at 0 dB (papavol_core)
 * Specification, offset: code 0000, both inputs at 0.9 V, no load current; |V(OUTP) - V(OUTN)| at the
-* operating point, in mV. No load is connected, so no load current flows.
+* operating point, in mV. No load is connected, so no load current flows. The source drives INP and INN
+* through 100 Ohm per side (rsp, rsn).
 .include ../spice/papavol_core.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-vinp inp 0 0.9
-vinn inn 0 0.9
+vsrc src 0 0.9
+rsp src inp 100
+rsn src inn 100
 vpd pd 0 0
 vshort short 0 0
 vmute mute 0 0

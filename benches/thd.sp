@@ -2,7 +2,8 @@ Papavol THD: 1 kHz, 0 dB, 2 Vpp differential out into 10 kOhm || 20 pF (papavol_
 * Specification, THD: code 0000, 1 kHz sine, 2 Vpp differential out, 10 kOhm || 20 pF between OUTP
 * and OUTN; harmonics 2 to 9 over the fundamental, in dB, from a settled record of whole periods.
 * The record is the last 2 ms (two periods) of a 3 ms transient, resampled every 0.25 us; each
-* harmonic is a single-bin DFT over those whole periods, so no window is needed.
+* harmonic is a single-bin DFT over those whole periods, so no window is needed. The source drives INP
+* and INN through 100 Ohm per side (rsp, rsn).
 * A second copy of the same strings and tap selectors, closed by an ideal amplifier (thd_ideal_amp)
 * in place of papavol_amp, shows the bench's own floor as thd_floor_db (it must lie under -100 dB).
 .include ../spice/papavol_core.spice
@@ -20,8 +21,10 @@ bn OUTN 0 v = v(VDD)/2 - v(d)/2
 vdd vdd 0 {vdd}
 vss vss 0 0
 * source: 1 V peak differential (2 Vpp), common mode VDD/2
-vinp inp 0 dc {vdd/2} sin({vdd/2} 0.5 1k)
-vinn inn 0 dc {vdd/2} sin({vdd/2} -0.5 1k)
+vinp srcp 0 dc {vdd/2} sin({vdd/2} 0.5 1k)
+vinn srcn 0 dc {vdd/2} sin({vdd/2} -0.5 1k)
+rsp srcp inp 100
+rsn srcn inn 100
 vpd pd 0 0
 vshort short 0 0
 vmute mute 0 0

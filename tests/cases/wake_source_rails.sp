@@ -4,6 +4,7 @@ Papavol case: wake-up with the source at VSS and at VDD (papavol; design review,
 * copy at that level, no differential signal). PD falls at 10 us. After the sequencer has released
 * MUTE the output common mode must be back at VDD/2: if the common-mode feedback cannot out-pull the
 * input stage's extra current near a rail, the outputs stay latched there.
+* The sources drive the inputs through 100 Ohm per side (rsp, rsn in each copy).
 * Figures: ocm_err_vss_mv and ocm_err_vdd_mv, |output common mode - VDD/2| at 78 to 80 us, in mV;
 * vd_vss_mv and vd_vdd_mv, the differential output there.
 .include ../../spice/papavol.spice
@@ -15,10 +16,14 @@ vclk clk 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
 vpd pd 0 pwl(0 {vdd} {trel} {vdd} {trel+1n} 0)
 vlo lo 0 0
 vhi hi 0 {vdd}
-xa lo lo outpa outna vdd vss pd clk lo lo lo lo papavol
+rspa lo inpa 100
+rsna lo inna 100
+xa inpa inna outpa outna vdd vss pd clk lo lo lo lo papavol
 rla outpa outna 10k
 cla outpa outna 20p
-xb hi hi outpb outnb vdd vss pd clk lo lo lo lo papavol
+rspb hi inpb 100
+rsnb hi innb 100
+xb inpb innb outpb outnb vdd vss pd clk lo lo lo lo papavol
 rlb outpb outnb 10k
 clb outpb outnb 20p
 

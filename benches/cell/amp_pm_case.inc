@@ -1,1 +1,0 @@
-.param n=0 rsw=10k
