@@ -44,10 +44,11 @@ cases: netlist logic
 	$(SIM) --out build/sim/cases $(CASES)
 	$(SIM) --out build/sim/wake_slow_clock --at rclk=1k --at cclk=1p wake
 
-signoff: netlist logic
+signoff: netlist logic layout
+	signoff run signoff/papavol_amp.toml
 	signoff run signoff/papavol.toml
 
-test: netlist logic
+test: netlist logic layout
 	bash tests/run.sh
 
 layout: build/netlist/papavol_amp.spice

@@ -1,8 +1,7 @@
 #!/usr/bin/env bash
-# Papavol's test command (the README's `make test`, which CI runs): the logic's RTL bench, then the
-# sign-off run of signoff/papavol.toml, whose verdict is its last line. Prints the pending list and a
-# closing "N passed, N failed" line; exits non-zero if anything failed. SIGNOFF OPEN (everything that
-# fails is on signoff/pending) passes this command; only SIGNOFF PASS is signed off.
+# Papavol's test command (the README's `make test`, which CI runs): the RTL bench, then the sign-off run
+# of each configuration. SIGNOFF OPEN (all that fails is on signoff/pending) passes this command; only
+# SIGNOFF PASS is signed off.
 set -u
 cd "$(dirname "$0")/.."
 passed=0
@@ -24,13 +23,16 @@ fi
 
 echo "== signoff/pending"
 cat signoff/pending
-echo "== signoff run signoff/papavol.toml"
-signoff run signoff/papavol.toml 2>&1 | tee build/signoff.log
-verdict=$(grep -E '^SIGNOFF (PASS|OPEN|PARTIAL|FAIL|ERROR)' build/signoff.log | tail -n 1)
-case "$verdict" in
-    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) echo "PASS signoff ($verdict)"; passed=$((passed + 1)) ;;
-    *) echo "FAIL signoff (${verdict:-no verdict})"; failed=$((failed + 1)) ;;
-esac
+for cfg in signoff/papavol_amp.toml signoff/papavol.toml; do
+    name=$(basename "$cfg" .toml)
+    echo "== signoff run $cfg"
+    signoff run "$cfg" 2>&1 | tee "build/signoff-$name.log"
+    verdict=$(grep -E '^SIGNOFF (PASS|OPEN|PARTIAL|FAIL|ERROR)' "build/signoff-$name.log" | tail -n 1)
+    case "$verdict" in
+        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) echo "PASS signoff $name ($verdict)"; passed=$((passed + 1)) ;;
+        *) echo "FAIL signoff $name (${verdict:-no verdict})"; failed=$((failed + 1)) ;;
+    esac
+done
 
 echo "$passed passed, $failed failed"
 [ "$failed" = 0 ]

@@ -1,0 +1,56 @@
+# Papavol design runs outside CI: the crossings of the specification's ranges beyond its three corners
+# (`signoff sim tests/cases/design_runs.toml BENCH --corner NAME`), and the block benches that no row
+# holds (amp_op reads devices by name: run it with --schematic).
+include = "signoff/papavol.toml"
+
+[[corner]]
+name = "ss_hv"       # slow and cold at the highest supply
+process = "ss"
+vdd = 1.98
+temp = -40
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "ff_lv"       # fast and hot at the lowest supply
+process = "ff"
+vdd = 1.62
+temp = 85
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "ss_lowrc"    # slow devices, low R and C
+process = "ss"
+vdd = 1.62
+temp = -40
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "ff_highrc"   # fast devices, high R and C
+process = "ff"
+vdd = 1.98
+temp = 85
+res = "high"
+cap = "high"
+
+[[bench]]
+name = "bias_trip"
+deck = "benches/cell/bias_trip.sp"
+
+[[bench]]
+name = "bias_headroom"
+deck = "benches/cell/bias_headroom.sp"
+
+[[bench]]
+name = "bias_pd"
+deck = "benches/cell/bias_pd.sp"
+
+[[bench]]
+name = "bias_out"
+deck = "benches/cell/bias_out.sp"
+
+[[bench]]
+name = "amp_op"
+deck = "benches/cell/amp_op.sp"
