@@ -287,19 +287,20 @@ L 4 -40 2620 4700 2620 {}
 L 4 -40 2620 -40 3900 {}
 L 4 -40 3900 4700 3900 {}
 L 4 4700 2620 4700 3900 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 2800 0 0 {name=MH1P W=0.42 L=3.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 2800 0 0 {name=MH1P W=0.84 L=7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 2770 0 0 {name=lmh1ps lab=VDD}
 C {devices/lab_pin.sym} 80 2800 0 1 {name=lmh1pg lab=D1}
 C {devices/lab_pin.sym} 120 2830 0 0 {name=lmh1pd lab=D1}
 C {devices/lab_pin.sym} 120 2800 0 0 {name=lmh1pb lab=VDD}
-T {MH1P: the p pair's Vsg, pfet_01v8_lvt diode 0.42/3.5 (about 0.12 V of overdrive
-at ss; 3.5 sets H1's rise at 1.54 V at ss: 3 gave 1.53, 4 gave 1.56)} 200 2770 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 3050 0 0 {name=MH1N W=0.42 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {MH1P: the p pair's Vsg, pfet_01v8_lvt diode 0.84/7 at high density (about 0.12 V of
+overdrive at ss); L 7 sets H1's rise at about 1.52 V at ss (6: 1.50, 7.5: 1.53); W 0.84 for
+matching (0.42/3.5 spread the rise by 24 mV, sigma, at ss)} 200 2770 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 3050 0 0 {name=MH1N W=0.84 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 3020 0 0 {name=lmh1nd lab=D1}
 C {devices/lab_pin.sym} 80 3050 0 1 {name=lmh1ng lab=D1}
 C {devices/lab_pin.sym} 120 3080 0 0 {name=lmh1ns lab=E1}
 C {devices/lab_pin.sym} 120 3050 0 0 {name=lmh1nb lab=VSS}
-T {MH1N: the n pair's Vgs, nfet_01v8_lvt diode 0.42/4 at high density} 200 3020 0 0 0.15 0.15 {}
+T {MH1N: the n pair's Vgs, nfet_01v8_lvt diode 0.84/8 at high density} 200 3020 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 3300 0 0 {name=MH1T W=8 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 3270 0 0 {name=lmh1td lab=E1}
 C {devices/lab_pin.sym} 80 3300 0 1 {name=lmh1tg lab=VN}
@@ -307,7 +308,7 @@ C {devices/lab_pin.sym} 120 3330 0 0 {name=lmh1ts lab=VSS}
 C {devices/lab_pin.sym} 120 3300 0 0 {name=lmh1tb lab=VSS}
 T {MH1T: the tails, an MN1 unit: the stack takes 0.5 uA while the supply covers
 Vsg + Vgs + its saturation voltage, less below} 200 3270 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 2800 0 0 {name=MH1M W=0.42 L=3.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 2800 0 0 {name=MH1M W=0.84 L=7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 2770 0 0 {name=lmh1ms lab=VDD}
 C {devices/lab_pin.sym} 980 2800 0 1 {name=lmh1mg lab=D1}
 C {devices/lab_pin.sym} 1020 2830 0 0 {name=lmh1md lab=K1}
