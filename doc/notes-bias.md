@@ -38,7 +38,7 @@ named as a scratch run (plain ngspice on the kit's header, device-level explorat
   and 0.42/4) for the same reason: at the PTAT current their spread over the corners is smaller.
 - **The first replica (wide, short diodes) tripped at 1.1 V at ss.** The diodes were in weak
   inversion, far from the 0.12 V overdrive of the amplifier's pairs. Fix: 0.42-wide diodes at L 3.5 to
-  4, sized by the ss trip: L 3 gave 1.53 V, L 4 gave 1.56 V, 3.5 gives 1.55 V.
+  4, sized by the ss trip: L 3 gave 1.53 V, L 4 gave 1.56 V (W 0.42; later W 0.84, below).
 - **Re-arming.** The old latch re-armed only through PD. Fix: MQR pulls Q low while H (no headroom)
   is high. In a dip the detector says 'no headroom' while the reference still runs, Q goes low and
   stays low (MCQ), and on the return MSU pulls S up if the reference has stopped; a fast return is also
@@ -67,3 +67,7 @@ named as a scratch run (plain ngspice on the kit's header, device-level explorat
   replica MNR had 4 units, so fr = 0.79 of the settled current: 21% of margin against about 8% of
   current mismatch (sigma) between the 8/2 lvt PMOS mirrors in weak inversion. Fix: 3 units (fr = 0.70,
   30% of margin) and MPA, MPB, MPC at 16/4 (half the mismatch).
+- **H1's rise spread 24 mV (sigma) at ss and reached 1.607 V in 10 draws** (`bias_trip --corner ss
+  --samples 10`, 2026-12-23, 13 mV under 1.62 V). Cause: 0.42-wide replica diodes (0.42/3.5 and
+  0.42/4) and their mirror. Fix: 0.84/7 and 0.84/8 (twice the area each), with L re-set by the ss rise
+  (scratch: 0.84/6 gave 1.50 V, 0.84/7.5 gave 1.53 V): 1.506 to 1.558 V over 10 draws, sigma 17 mV.
