@@ -133,14 +133,14 @@ C {devices/lab_pin.sym} 920 1530 0 0 {name=lmqns lab=VSS}
 C {devices/lab_pin.sym} 920 1500 0 0 {name=lmqnb lab=VSS}
 T {MQN: holds Q low while S is high (latch feedback); lvt 0.42/1 so that
 it holds from low VDD in a slow ramp; 0.02 nA/um off} 1000 1470 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1800 0 0 {name=MQR W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1800 0 0 {name=MQR W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 1770 0 0 {name=lmqrd lab=Q}
 C {devices/lab_pin.sym} 80 1800 0 1 {name=lmqrg lab=H}
 C {devices/lab_pin.sym} 120 1830 0 0 {name=lmqrs lab=VSS}
 C {devices/lab_pin.sym} 120 1800 0 0 {name=lmqrb lab=VSS}
 T {MQR: re-arms the latch: Q low while H (no headroom) is high, so a supply dip
 or a slow ramp leaves S free to rise if the reference has stopped;
-0.42/0.15, strong against MPQ's 0.12 uA} 200 1770 0 0 0.15 0.15 {}
+lvt 0.42/0.5 so that it works from VDD ~ 0.8 V at ss (zero Vds in PD)} 200 1770 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1800 0 0 {name=MQP W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1770 0 0 {name=lmqpd lab=Q}
 C {devices/lab_pin.sym} 880 1800 0 1 {name=lmqpg lab=PD}
@@ -378,12 +378,12 @@ C {devices/lab_pin.sym} 3580 3300 0 1 {name=lmh2hg lab=XB}
 C {devices/lab_pin.sym} 3620 3330 0 0 {name=lmh2hs lab=VSS}
 C {devices/lab_pin.sym} 3620 3300 0 0 {name=lmh2hb lab=VSS}
 T {MH2R0-2, MH2H: reference and hysteresis as in H1 (about 110 mV at tt)} 3700 2970 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 3600 0 0 {name=MHAP1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 3600 0 0 {name=MHAP1 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 3570 0 0 {name=lmhap1s lab=VDD}
 C {devices/lab_pin.sym} 80 3600 0 1 {name=lmhap1g lab=K1}
 C {devices/lab_pin.sym} 120 3630 0 0 {name=lmhap1d lab=H}
 C {devices/lab_pin.sym} 120 3600 0 0 {name=lmhap1b lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 300 3600 0 0 {name=MHAP2 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 3600 0 0 {name=MHAP2 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 3570 0 0 {name=lmhap2s lab=VDD}
 C {devices/lab_pin.sym} 280 3600 0 1 {name=lmhap2g lab=K2}
 C {devices/lab_pin.sym} 320 3630 0 0 {name=lmhap2d lab=H}
@@ -398,7 +398,8 @@ C {devices/lab_pin.sym} 720 3570 0 0 {name=lmhan2d lab=HN}
 C {devices/lab_pin.sym} 680 3600 0 1 {name=lmhan2g lab=K2}
 C {devices/lab_pin.sym} 720 3630 0 0 {name=lmhan2s lab=VSS}
 C {devices/lab_pin.sym} 720 3600 0 0 {name=lmhan2b lab=VSS}
-T {MHA: NAND(K1, K2) -> H, logic sizes} 800 3570 0 0 0.15 0.15 {}
+T {MHA: NAND(K1, K2) -> H; its PMOS lvt 0.42/1 so that H rises while VDD falls through 1.0 to 1.4 V
+at ss, -40 C (pfet_01v8 left H at 0.35 V there and BOK high through a 1 us dip); on in PD} 800 3570 0 0 0.15 0.15 {}
 
 T {BOK: NOR5(S2, C1, C2, H, PD) -> X, its pull-up fed by a copy of the reference (MPX) and slowed by MCX} 2300 4040 0 0 0.45 0.45 {}
 L 4 2260 4020 4700 4020 {}
@@ -458,7 +459,7 @@ C {devices/lab_pin.sym} 4020 4840 0 0 {name=lmhn2d lab=X}
 C {devices/lab_pin.sym} 3980 4870 0 1 {name=lmhn2g lab=C2}
 C {devices/lab_pin.sym} 4020 4900 0 0 {name=lmhn2s lab=VSS}
 C {devices/lab_pin.sym} 4020 4870 0 0 {name=lmhn2b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 4870 0 0 {name=MHN3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4200 4870 0 0 {name=MHN3 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4220 4840 0 0 {name=lmhn3d lab=X}
 C {devices/lab_pin.sym} 4180 4870 0 1 {name=lmhn3g lab=H}
 C {devices/lab_pin.sym} 4220 4900 0 0 {name=lmhn3s lab=VSS}
@@ -468,8 +469,9 @@ C {devices/lab_pin.sym} 4420 4840 0 0 {name=lmhn4d lab=X}
 C {devices/lab_pin.sym} 4380 4870 0 1 {name=lmhn4g lab=PD}
 C {devices/lab_pin.sym} 4420 4900 0 0 {name=lmhn4s lab=VSS}
 C {devices/lab_pin.sym} 4420 4870 0 0 {name=lmhn4b lab=VSS}
-T {MHP0-4, MHN0-4: the NOR5, logic sizes; PMOS in series under MPX} 3400 4170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 4300 0 0 {name=MI3P W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MHP0-4, MHN0-4: the NOR5, logic sizes; PMOS in series under MPX; MHN3 (gate H) lvt 0.42/0.5
+so that a falling supply pulls X down at ss (zero Vds in PD)} 3400 4170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3800 4300 0 0 {name=MI3P W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3820 4270 0 0 {name=lmi3ps lab=VDD}
 C {devices/lab_pin.sym} 3780 4300 0 1 {name=lmi3pg lab=X}
 C {devices/lab_pin.sym} 3820 4330 0 0 {name=lmi3pd lab=XB}
@@ -489,8 +491,8 @@ C {devices/lab_pin.sym} 4220 4470 0 0 {name=lmond lab=BOK}
 C {devices/lab_pin.sym} 4180 4500 0 1 {name=lmong lab=XB}
 C {devices/lab_pin.sym} 4220 4530 0 0 {name=lmons lab=VSS}
 C {devices/lab_pin.sym} 4220 4500 0 0 {name=lmonb lab=VSS}
-T {MI3: X -> XB (also the hysteresis switches' gate); MO: BOK output, drives one
-sky130_fd_sc_hd input} 3900 4400 0 0 0.15 0.15 {}
+T {MI3: X -> XB (also the hysteresis switches' gate), its PMOS lvt 0.42/1 for the same reason (on
+in PD); MO: BOK output, drives one sky130_fd_sc_hd input} 3900 4400 0 0 0.15 0.15 {}
 
 T {POWER-DOWN: every gate to its rail, no path from VDD to VSS} 0 4040 0 0 0.45 0.45 {}
 L 4 -40 4020 2100 4020 {}

@@ -71,3 +71,15 @@ named as a scratch run (plain ngspice on the kit's header, device-level explorat
   --samples 10`, 2026-12-23, 13 mV under 1.62 V). Cause: 0.42-wide replica diodes (0.42/3.5 and
   0.42/4) and their mirror. Fix: 0.84/7 and 0.84/8 (twice the area each), with L re-set by the ss rise
   (scratch: 0.84/6 gave 1.50 V, 0.84/7.5 gave 1.53 V): 1.506 to 1.558 V over 10 draws, sigma 17 mV.
+
+## Fast supply falls
+
+- **At ss, BOK stayed high through a 1 us fall to 0.6 V, and MUTE stayed low until the supply came
+  back** (`wake_vdd_dip --corner ss`, 2026-12-23, commit 46417f7: dip_mute_unsafe = 1; MUTE low while
+  VDD rose through 1.0 to 1.1 V on the return, BOK falling only at 81.45 us). Cause: K1 fell in time,
+  but the NAND's pfet_01v8 pull-ups (threshold about 0.9 V at -40 C) left H at 0.35 to 0.55 V while
+  VDD fell through 1.2 to 1.0 V, too low for the NOR's nfet_01v8, and under 0.9 V nothing of the
+  standard-threshold logic (the bias's or the sequencer's) switches at ss. Fix: the NAND's PMOS, the
+  NOR's NMOS on H, the re-arm device MQR and MI3's PMOS in lvt (L 1 for the PMOS, L 0.5 for the NMOS;
+  each has zero Vds in PD). In a bias-alone 1 us dip BOK now falls at VDD = 1.13 V (ss), 0.98 V (tt),
+  1.04 V (ff) (scratch, 2026-12-23).
