@@ -39,9 +39,9 @@ thd: netlist logic
 	@c=$(CODE); [[ $$c =~ ^[01]{4}$$ ]] || { echo "make thd: CODE must be four bits, as 0000" >&2; exit 1; }; \
 	$(SIM) --out build/sim/thd --at c3=$${c:0:1} --at c2=$${c:1:1} --at c1=$${c:2:1} --at c0=$${c:3:1} thd
 
-CASES := gain_source_cm wake_source_rails wake_vdd_ramp wake_vdd_dip
-cases: netlist logic
-	$(SIM) --out build/sim/cases $(CASES)
+cases: netlist logic layout
+	$(SIM) --out build/sim/cases gain_source_cm wake_source_rails
+	$(subst signoff/papavol.toml,tests/cases/design_runs.toml,$(SIM)) --out build/sim/supply wake_vdd_ramp wake_vdd_dip
 	$(SIM) --out build/sim/wake_slow_clock --at rclk=1k --at cclk=1p wake
 
 signoff: netlist logic layout

@@ -54,3 +54,28 @@ deck = "benches/cell/bias_out.sp"
 [[bench]]
 name = "amp_op"
 deck = "benches/cell/amp_op.sp"
+
+# the supply cases of reviews R9 and R17: 20 to 60 minutes a corner, kept out of CI (signoff/pending)
+[[bench]]
+name = "wake_vdd_ramp"
+deck = "tests/cases/wake_vdd_ramp.sp"
+minutes = 150
+
+[[bench]]
+name = "wake_vdd_dip"
+deck = "tests/cases/wake_vdd_dip.sp"
+minutes = 60
+
+[[spec]]
+name = "ramp_mute_early"
+about = "review R9: MUTE low while VDD is above 1 V and before BOK (1) or never (0), VDD ramped with PD low"
+figure = "wake_vdd_ramp.mute_early"
+max = 0
+unit = ""
+
+[[spec]]
+name = "ramp_mute_count"
+about = "review R9: MUTE's release after BOK's rise, VDD ramped with PD low (the sequence is 14 clocks)"
+figure = "wake_vdd_ramp.mute_after_bok_us"
+min = 13
+unit = "us"
