@@ -344,7 +344,7 @@ C {devices/lab_pin.sym} 2420 2830 0 0 {name=lmh2pd lab=D2}
 C {devices/lab_pin.sym} 2420 2800 0 0 {name=lmh2pb lab=VDD}
 T {MH2P: floor, pfet_01v8 diode 0.42/16 in strong inversion: with the PTAT reference
 current its Vsg is about 1.44 V at ss, tt and ff alike (L 10: 1.33 V); keeps BOK
-above the amplifier's least working supply at tt and ff (1.32 V at ff)} 2500 2770 0 0 0.15 0.15 {}
+above the amplifier's least working supply at tt and ff (1.28 V at ff)} 2500 2770 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 3300 0 0 {name=MH2T W=8 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 3270 0 0 {name=lmh2td lab=D2}
 C {devices/lab_pin.sym} 2380 3300 0 1 {name=lmh2tg lab=VN}
@@ -377,7 +377,7 @@ C {devices/lab_pin.sym} 3620 3270 0 0 {name=lmh2hd lab=R2B}
 C {devices/lab_pin.sym} 3580 3300 0 1 {name=lmh2hg lab=XB}
 C {devices/lab_pin.sym} 3620 3330 0 0 {name=lmh2hs lab=VSS}
 C {devices/lab_pin.sym} 3620 3300 0 0 {name=lmh2hb lab=VSS}
-T {MH2R0-2, MH2H: reference and hysteresis as in H1 (about 110 mV at tt)} 3700 2970 0 0 0.15 0.15 {}
+T {MH2R0-2, MH2H: reference and hysteresis as in H1 (120 to 135 mV at tt and ff)} 3700 2970 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 3600 0 0 {name=MHAP1 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 3570 0 0 {name=lmhap1s lab=VDD}
 C {devices/lab_pin.sym} 80 3600 0 1 {name=lmhap1g lab=K1}
