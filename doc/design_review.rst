@@ -1,29 +1,168 @@
-Papavol: cases from the second reading of the plan
-==================================================
+Papavol review table
+====================
 
-The second reading of the plan and the specification (nothing simulated at the time) raised the cases
-below. Each was run on the first-cut circuit; this page keeps those that held for the plan, in short,
-with what now guards them. The project's review table for the first review (R1 to R12) is
-``docs/review.md``.
+Each finding of the design review (R1 to R12, on the plan), of its review of the first cut (R13 to
+R20), and of the second reading's case 1: the failing case, its severity, the fix, the run that guards
+it and its status with its figure. "Nominal run" is ``signoff sim signoff/papavol.toml BENCHES
+--corner tt,ss,ff --samples 0`` of 2026-12-23 07:00 UTC on commit d170b1d, the amplifier extracted
+from its layout and the other cells schematic (figures read from its logs; the README's results table
+says which it had not finished). "Design run" names another ``signoff sim`` command. A full ``signoff
+run`` with every sample did not finish in this session: CI's run holds those figures.
 
-Case 1: output common mode after a wake-up with the source at a rail
---------------------------------------------------------------------
+Severity: *high* breaks a binding row or the macro's function; *medium* breaks a project row or
+leaves a binding row without margin; *low* costs margin or coverage.
 
-In power-down, MUTE and SHORT are high and nothing drives the outputs, so the outputs and both amplifier
-inputs sit at the source common mode, which the specification allows anywhere from VSS to VDD. When PD
-falls, only one input pair conducts, at 4I, and pushes 2I into each side of the folding stage; with the
-tap selector at SEL9 this is positive common-mode feedback, and a common-mode loop whose range only
-cancels it (+-2I in the plan) leaves the outputs at the rail while the sequencer releases SHORT and
-MUTE. The plan's wake bench held its source at VDD/2 and could not see it.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 24 20 23
 
-What held: the plan's +-2I range was not enough. The first-cut amplifier was built with a folding-source
-range of 0 to 48 uA (+-3I per side), and its common-mode loop pulls the outputs back from either rail.
+   * - #
+     - failing case
+     - severity
+     - fix
+     - guard
+     - status
+   * - R1
+     - input stage dead zone at ss (stack over 1.62 V)
+     - high
+     - p pair at L 0.5, bodies tied to sources, tails at 0.1 V or less, switch references from
+       replica diodes
+     - locked row gm_flatness on the extraction; amp_op (both pairs' currents at VDD/2)
+     - met: both pairs conduct at VDD/2 at every corner, smaller pair current 4.0 (tt), 5.5 (ss),
+       4.0 uA (ff) (design run ``amp_op --schematic``, 06:15 UTC); gm flatness in the README
+   * - R2
+     - 4x current-switch hand-over bump
+     - medium
+     - the bump budgeted; degeneration at gm·Rs 0.3 or less
+     - locked row gm_flatness at every corner; the datasheet's gm plot (next issue)
+     - gm flatness 15.2 / 15.8 / 14.9 % at tt / ss / ff (nominal run, extracted); the plot is pending with the datasheet
+   * - R3
+     - class-AB output stack at ss; output PMOS leakage in PD
+     - high
+     - floating current sources with lvt control devices; output PMOS lvt at L 1
+     - rows thd (every corner) and ipd (ff); saturation margins of amp_op
+     - THD -99.6 / -97.2 / -88.8 dB at tt / ss / ff, ipd 0.194 uA at ff (nominal run); class-AB margins 151 mV (MPAB) and 162 mV (MNAB) at ss
+       (design run ``amp_op --schematic``)
+   * - R4
+     - tap switches off at ss mid-supply
+     - high
+     - lvt transmission gates, MN 4/0.15, MP 5/0.35
+     - project row switch_ron (bench tapsel_ron)
+     - met: 4.88 kOhm worst (ss) (nominal run)
+   * - R5
+     - stability only at beta = 1
+     - high
+     - phase margin 60 degrees at every code and in mute; Cf
+     - locked row stability (differential small-step overshoot, 20 pF per output)
+     - met where read: 0.45% worst (codes 0000..0011) (nominal run)
+   * - R6
+     - loop gain at 3 kHz too low at ss
+     - medium
+     - THD target -90 dB at ss; GBW at least 3 MHz at ss
+     - row thd; the longfft harmonic table (next issue)
+     - THD -99.6 / -97.2 / -88.8 dB at tt / ss / ff (nominal run); longfft pending
+   * - R7
+     - summing stage starved at an extreme source common mode
+     - medium
+     - folding sources sized for the active pair's 4I; switch copies into the folding nodes
+     - project row gain_source_cm; row iq
+     - **missed at ff**: 0.0154 dB (tt 0.0046, ss 0.0052), pending; the fix (each switch current into both folding nodes of a side) came after the layout was frozen; iq 130.1 uA at tt (nominal run)
+   * - R8
+     - output short opened before the bias started
+     - medium
+     - SHORT driven by papavol_ctrl: held through reset, released after BOK and a count
+     - stretch row wake_step; project row pd_output
+     - wake step **76.4 / 80.3 / 35.5 mV** (stretch, missed, pending), output in power-down 0.137 / 0.517 / 0.101 mV (nominal run)
+   * - R9
+     - supply ramp with PD low leaves the sequencer random
+     - high
+     - papavol_ctrl held in reset while PD or not BOK
+     - tests/cases/wake_vdd_ramp.sp (20 us ramp): ramp_mute_early, ramp_mute_count
+     - out of CI (30 minutes and more a corner): listed on signoff/pending; figures in the design
+       notes (papavol_bias)
+   * - R10
+     - power-down current of the clocked logic
+     - medium
+     - clock gating; only the synchroniser clocked in reset
+     - row ipd at ff with 1 ns clock edges
+     - 0.194 uA at ff (nominal run)
+   * - R11
+     - VOCTL applied combinationally
+     - high
+     - VOCTL registered, applied after two equal samples
+     - locked row logic_bench (bench rtl)
+     - 0 failures of 12 checks (tests/rtl/run.sh, 2026-12-23)
+   * - R12
+     - amplifier noise with flicker
+     - low
+     - amplifier at most 45 nV/√Hz, flicker corner 300 Hz or less
+     - stretch row noise
+     - 26.2 / 24.5 / 27.6 uVrms (stretch, missed at tt and ff, pending) (nominal run)
+   * - R13
+     - common-mode loop 1 to 4 degrees from oscillating: positive common-mode feedback through the
+       current switches, 18 pF on CMC; rail-to-rail oscillation at ff after MUTE's release
+     - high
+     - copies of the switch currents into the folding nodes (hand-over common-mode neutral); folding
+       source split into a fixed part from a filtered copy of IBP and a small CMFB-driven part
+     - locked rows cm_stability and wake_time; loop.cm_pm_min_deg printed; project row
+       wake_mismatch (10 samples a corner); wake.cm_exc_mv printed
+     - cm_stability **missed**: 9.3 to 12.7% (codes 0000..0010), wake 15.8 / 16.2 / 15.5 us, wake in mismatch not run in this session, CM margin 54.6 to 60.7 degrees, CM
+       excursion from PD's release to MUTE's release 828 / 756 / 884 mV (the outputs still swing while shorted) (nominal run)
+   * - R14
+     - output common mode 111 to 221 mV off with the source at a rail; CMFB tail out of saturation
+     - medium
+     - the neutral hand-over of R13; CMFB sense pair with headroom at ss
+     - project rows wake_cm_source_vss and wake_cm_source_vdd (at most 20 mV)
+     - 10.3 and 15.8 mV at tt (the amplifier designer's run of 9436d50); ss and ff not finished in this session (nominal run)
+   * - R15
+     - no bench excited the common-mode loop; sources of 0 Ohm; 20 pF to VSS in one bench only
+     - high
+     - common-mode step at every code and in mute (SHORT open and closed); sources through 100 Ohm;
+       digital pins through kit buffers; 20 pF from each output to VSS on every macro bench but thd
+     - locked rows stability and cm_stability
+     - built; figures as R5 and R13
+   * - R16
+     - input pairs in weak inversion (gm/Id 22 to 26 /V at ss)
+     - medium
+     - pairs in strong inversion: gm/Id at most 12 /V at VDD/2 at every corner
+     - operating-point table (amp_op, schematic only); gm_flatness; offset
+     - **missed for the p pair**: gm/Id (n pair / p pair) 11.6 / 20.1 (tt), 14.2 / 21.6 (ss),
+       10.3 / 17.8 /V (ff); overdrive 141 / 148 mV (tt), 109 / 137 mV (ss), 168 / 138 mV (ff) (design
+       run ``amp_op --schematic``, 06:15 UTC). A p pair at gm/Id 12 with L 0.35 to 0.5 needs about
+       100 uA a device for the offset row; see the design notes. Listed on signoff/pending
+   * - R17
+     - BOK trips under the amplifier's headroom; the start-up latch re-armed only by PD
+     - high
+     - headroom detectors (a replica of the input stack and a floor); latch re-armed by the headroom
+       flag
+     - locked row startup; cases wake_vdd_ramp (1 ms) and wake_vdd_dip
+     - startup 1.77 / 2.33 / 1.56 us (nominal run); the supply cases run out of CI (listed on signoff/pending)
+   * - R18
+     - the gm bench read devices by name
+     - high
+     - gm from terminal quantities (the summing stage's response through Cc)
+     - locked row gm_flatness in signoff/papavol_amp.toml, on the extraction
+     - 15.2 / 15.8 / 14.9 % at tt / ss / ff (nominal run, extracted)
+   * - R19
+     - CODE register without reset
+     - medium
+     - CODE reset to the mute code
+     - locked row logic_reset
+     - not built: the next issue's work, listed on signoff/pending
+   * - R20
+     - gated counter clock from an and2_0: the counter raced with a 2 ns CLK edge
+     - high
+     - the kit's clock-gate cell (sky130_fd_sc_hd__dlclkp_1) with a clkbuf_2 on each gated clock
+     - project row wake_slow_clock (CLK edges of about 9.3 ns at the pin); hold_slack (next issue)
+     - not finished in this session's nominal run (nominal run); the sequencer released SHORT and MUTE on count with 30 ns edges at tt
+       (design run ``wake --at rclk=1k --at cclk=3.2p``)
+   * - case 1
+     - output common mode after a wake-up with the source at a rail
+     - medium
+     - common-mode range of the folding stage; the neutral hand-over
+     - project rows wake_cm_source_vss and wake_cm_source_vdd
+     - as R14
 
-Guard: ``tests/cases/wake_source_rails.sp`` (two copies of the macro, sources at VSS and at VDD, PD
-released at 10 us), figures ``ocm_err_vss_mv`` and ``ocm_err_vdd_mv``, the output common mode's
-distance from VDD/2 once MUTE is released, as the project rows ``wake_cm_source_vss`` and
-``wake_cm_source_vdd`` (at most 20 mV) of ``signoff/papavol.toml``. Sign-off run of 2026-12-23 00:04
-UTC: no latch at any corner, but the output common mode settles 115 mV (source at VSS) and 111 mV
-(source at VDD) from VDD/2 at ss, and 206 and 221 mV at ff, where the common-mode loop also oscillates
-after MUTE's release (see ``docs/design-notes.md``). The common-mode loop's gain is too low and its
-large-signal stability at ff is not yet there; both rows stay on ``signoff/pending`` with those figures.
+The crossings of the specification's ranges beyond its three corners (ss at 1.98 V, ff at 1.62 V,
+ss devices with low R and C, ff devices with high R and C) were run once outside CI with each
+block's shortest bench; their results are in the design notes.

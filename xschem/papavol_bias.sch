@@ -6,7 +6,7 @@ V {}
 S {}
 E {}
 T {papavol_bias: self-biased beta-multiplier bias generator with start-up, supply supervision (BOK) and power-down} 0 -400 0 0 0.6 0.6 {}
-T {IBN: 4 uA sourced into the amplifier's NMOS diode; IBP: 4 uA sunk from its PMOS diode (docs/interfaces.md). BOK high once the reference runs above 80% and the supply leaves the amplifier its headroom.} 0 -330 0 0 0.3 0.3 {}
+T {IBN: 4 uA sourced into the amplifier's NMOS diode; IBP: 4 uA sunk from its PMOS diode (doc/interfaces.md). BOK high once the reference runs above 80% and the supply leaves the amplifier its headroom.} 0 -330 0 0 0.3 0.3 {}
 C {devices/ipin.sym} 0 -200 0 0 {name=p0 lab=PD}
 C {devices/opin.sym} 200 -200 0 0 {name=p1 lab=IBN}
 C {devices/opin.sym} 400 -200 0 0 {name=p2 lab=IBP}

@@ -189,3 +189,295 @@ bias currents, 0 dB closed loop, source at VDD/2). Margin is |Vds| - |Vdsat|.
 - **A trial schematic netlisted as the committed one.** xschem, given a relative schematic name,
   found `xschem/papavol_amp.sch` through its library path before the trial copy in the current folder.
   Fix: an absolute path (as `scripts/netlist.sh` already gives).
+
+## Second cut (2026-12-23): corners, mismatch and the drawn amplifier
+
+### Logic, benches and flow
+
+- **The sequencer's counter raced with a slow CLK edge** (review R20). Cause: the gated counter clock
+  came from an and2_0 driving five flip-flops. Fix: the kit's clock-gate cell
+  (sky130_fd_sc_hd__dlclkp_1) and a clkbuf_2 on each gated clock, instantiated in `rtl/papavol_ctrl.sv`
+  (Icarus simulates them from the kit's Verilog models). With 30 ns CLK edges at the pin the counter
+  released SHORT at 9.0 us and MUTE at 12.0 us after BOK's rise, on count (`signoff sim
+  signoff/papavol.toml wake --corner tt --at rclk=1k --at cclk=3.2p`, 2026-12-23, first-cut
+  amplifier). The row wake_slow_clock uses 1 kOhm and 1 pF: 9.3 ns at tt (same command with
+  cclk=1p).
+- **A 3.2 pF clock load gave 30 ns edges, not 10** (the same run): the estimate left out the kit
+  buffer's own output resistance. Fix: 1 pF.
+- **The walk bench printed e for its step error** (`signoff sim signoff/papavol.toml walk --corner
+  tt`, 2026-12-23). Cause: vectors made with `const.` prefixes after the transient, and a variable
+  named e (ngspice's constant). Fix: vectors in the transient's plot, the variable renamed.
+- **A DC source would read the offset as gain in the walk bench**: at -24 dB the 0.5 V source gives
+  31.5 mV out, so 1 mV of offset moves the gain by 0.27 dB. Fix: the source's sign is swapped 8 us
+  into each code and the gain is the change of the settled output over the change of the source.
+- **The gains bench takes 3 to 7 minutes a sample on the repaired amplifier** (the CI run's logs,
+  2026-12-23: of ten operating points a sample, dynamic gmin stepping fails on nine and five end as
+  transient operating points). Cause: the switch-current copies form loops that Newton does not
+  converge through from the kit's initial guess (see papavol_amp below). Not fixed: the figures are
+  those of the transient operating points, which the benches accept as ngspice gives them; a faster,
+  converging operating point is open.
+- **The 1 ms supply ramp and the dip took 30 minutes and more a corner** (the bias designer's runs,
+  2026-12-23: a 1.1 ms transient of the whole macro with its 1 MHz clock; the bench asked for a
+  150-minute limit). CI allows 120 minutes in all, so both cases run outside CI from
+  `tests/cases/design_runs.toml`, and signoff/pending says so.
+
+### The crossings of the ranges
+
+Run once outside CI: `signoff sim tests/cases/design_runs.toml gains tapsel_ron gm startup --corner C
+--samples 0 -j 1` (2026-12-23, 06:00 to 07:30 UTC, commit a93f146 and later; the extracted amplifier).
+No block stopped working at any crossing:
+
+| crossing | step error dB (nominal) | switch Ron kOhm | gm flatness % | start-up us |
+|---|---|---|---|---|
+| ss devices, -40 C, 1.98 V | 0.0255 | 1.58 | 15.3 | 1.94 |
+| ff devices, 85 C, 1.62 V | 0.0256 | 1.64 | 13.5 | 1.67 |
+| ss devices with low R and C (1.62 V, -40 C) | 0.0255 | 4.88 | 14.6 | 2.39 |
+| ff devices with high R and C (1.98 V, 85 C) | 0.0255 | 1.13 | 13.0 | 1.84 |
+
+The whole macro's wake bench was not run at the crossings in this session.
+
+### papavol_amp: the repair
+Each design failure met while repairing papavol_amp (review R13 to R16, R18): what failed, its cause,
+its fix, and the run that showed it. "Scratch" runs are plain ngspice on exploration decks with the
+kit's corner models and `.spiceinit` (`ngbehavior=hsa`), as the brief allows for device-level work;
+every figure of a row comes from `signoff sim` and names its command.
+
+### Kit facts measured first
+
+- **Threshold mismatch of the lvt devices** (scratch, 2026-12-23, tt, 200 seeded pairs each, W/L 4/2,
+  1 uA, diode-connected, MC_MM_SWITCH=1): nfet_01v8_lvt sigma(dVgs) 2.73 mV, A(dVt) 7.7 mV um (5.45
+  mV um per device; the model's sw_mm_vth0 is 5.456); pfet_01v8_lvt 4.66 mV, A(dVt) 13.2 mV um (9.3
+  per device; model 10.89; W/L 20/0.5 gives 13.4). Standard devices: nfet_01v8 A(dVt) 5.3, pfet_01v8
+  8.9 mV um. The models carry threshold mismatch only (no tox or mobility term), 1/sqrt(W L).
+- **gm/Id of the lvt devices at ss, -40 C** (scratch, diode-connected): pfet_01v8_lvt reaches gm/Id 12
+  only at about 1.4 uA per um of W at L 0.35 (W 2.8 at 4 uA, Vsg 0.62 V); at L 0.5 and above its
+  threshold is 0.66 to 0.69 V, so the ss stack allows L 0.35 to 0.5 only. nfet_01v8_lvt gives gm/Id
+  12.4 at W/L 1 (L 8: Vgs 0.64 V). pfet_01v8_lvt at ff, 85 C has a threshold of 0.12 V at L 0.35 and
+  0.21 V at L 0.5: the p pair conducts with its gate above its source there.
+
+### The gm/Id row (R16) against offset and iq
+
+Offset needs an input-referred sigma of about 1.6 mV (10 mV at the output is 5 mV at the input, about
+3 sigma over 30 samples). With both pairs on at VDD/2 their thresholds enter weighted by their gm. A p
+pair at gm/Id 12 and L 0.35 to 0.5 has W/L of about 0.25 per uA of device current; the area it needs
+(25 um2 for 2.1 mV per device) then needs about 100 uA per device. The iq row leaves about 16 uA
+for both tails. So the p pair cannot be in strong inversion with the offset and iq rows met; the n
+pair can (L 8). The p pair's gm/Id at VDD/2 stays 17.8 to 21.6 /V (design run `amp_op --schematic`,
+2026-12-23 06:15 UTC); the attempts that weighed it against offset are the sizings named below (p pair
+120/0.5 in the first cut, then 70/0.5 with 2.2 kOhm of degeneration). The row stays on
+signoff/pending.
+
+### Failures and fixes
+
+- **Copy starved by a shared limiter; outputs latched at VDD** (scratch op at tt, 2026-12-23, source at
+  VDD/2). The first draft took the p-switch copy from the diode's source node over the diode's own
+  limiter replica; with both switches conducting (the two-switch loop) the limiter gave its current to
+  the diode and none to the copy, the folding node FT fell to 0.12 V and the outputs stayed at VDD.
+  Cause: one limiter replica shared by the diode and its copy. Fix: the copy has its own replica
+  limiter (MNLIMC, MPLIMC).
+- **Operating point with the fixed folding sources too weak; outputs at VDD** (scratch op at tt). The
+  CMFB part could add only 2 uA while the top of the folding branch needed 4 uA more than the fixed
+  part gave. Cause: the fixed sources sized without the CMFB part's nominal current in the balance
+  (top: fixed + CMFB part - n pair / 2 = bottom: sink - p pair / 2). Fix: fixed part 7 uA, CMFB part
+  2.5 uA nominal with a range of 0 to 6 uA.
+- **Output quiescent current 86 uA per side** (scratch op at tt). Cause: the class-AB replicas were
+  scaled for a branch current split that the new summing stage does not have (MPAB 0.65 uA, MNAB
+  3.9 uA). Fix: replicas MPD2 and MND2 at the control devices' density at half the branch current,
+  MPD1 and MND1 at 1/14.5 and 1/11.5 of the output devices: 27 to 33 uA per side.
+- **p cascode in triode at ff** (scratch op at ff: MPK Vds 0.05 V, Vdsat 0.09 V; mute overshoot
+  13.6% in the scratch loop run). Cause: the lvt output PMOS has Vsg 0.43 V at ff, so its gate A sits
+  1.55 V up while the cascode's source FT sat at 1.60 V. Fix: VCP diode at L 0.8 (FT about 0.25 V under
+  VDD) and wider fixed sources (72 then 56/8) for a lower Vdsat: MPK margin 78 mV at ff, 0% mute
+  overshoot.
+- **n switch on at VDD/2 at ss, and the n tail starved when it switches** (scratch op at ss: MSWN took
+  4 to 8 uA of the 12 uA tail at VDD/2; at tt with the source at VSS the op found the outputs latched
+  at VSS with the n tail at 8 uA). Cause: a ladder tap (a fixed fraction of VDD) for VRN cannot serve
+  ss, where the n pair's Vgs (0.64 V) leaves the tail only 0.16 V at VDD/2, and ff, where the tail
+  needs 0.12 V. A starved n tail moves the summing stage's balance by half of the lost current, beyond
+  the CMFB's range. Fix: VRN and VRP from replica diodes of the switches at a few times their density
+  (about 0.1 V across the tail when switched, at every corner), n pair widened to 16/8 (Vgs 0.61 V at
+  ss) and a CMFB range that covers a partly starved tail (2.5 uA nominal, 0 to 6 uA).
+- **DC operating point not found (gmin and source stepping fail, transient op used)** in a scratch
+  harness with resistive strings and the switch copies (scratch op, every corner). Cause: both copy
+  chains and the n switch form a loop that Newton with gmin stepping does not converge through. The
+  project's benches converge (offset: true gmin stepping; gm: dynamic gmin stepping at every step);
+  each bench's log is checked for "Transient op".
+- **gm bench read 66 uS for 95 uS** (signoff sim gm --corner tt, 2026-12-23): the deck's copies of the
+  compensation capacitors were still 28 x 28 um while the schematic's are 33 x 33 um. Fix: the copies
+  are the schematic's size (a comment says so); the drain currents of the pair devices, read in a
+  scratch copy, give 94.7 uS and the bench 92.2 uS.
+- **Common-mode margin 59 degrees in mute at tt** (scratch loop run). Measured in the cell alone the
+  CM loop has 78 degrees with the inputs held and 59 with the input common mode following the output
+  (as in mute), so the input stage's response to its common mode costs 19 degrees. The CMC node (MCD
+  and both MPSC at W/L 4/3) cost a further 9 degrees. Fix: CMC on smaller devices (CMC pole above
+  5 x the CM crossover), and switches fully off at VDD/2 at tt (they were partly on, feeding CM back).
+- **Rail common mode off by 40 to 180 mV** (scratch op with ideal 200 kOhm strings, source at VSS or
+  VDD, tt: -44 and +177 mV before the fix). Causes: the copies ran 4% short (their diodes at a higher
+  drain voltage than the copies, L 4), and the n tail lost 1.8 uA when switched (its Vds 0.09 V against
+  a Vdsat of 0.106 V): each moves the summing stage's balance by part of a microamp, and G_cm is about
+  30 uS. Fix: copy diodes cascoded like the folding nodes (MPCDK, MNCDK), the IBN mirrors at half
+  density (n tail Vdsat 0.08 V at tt), VRN from a resistor over a replica at the switch's density (the
+  resistor's drop tracks the bias current). `signoff sim wake_source_rails --corner tt` (2026-12-23):
+  10.3 mV (source at VSS) and 15.8 mV (source at VDD), limit 20.
+- **Output common mode at VDD for 1.5 to 3 us after PD's release at ff** (`signoff sim wake --corner
+  ff`, cm_exc_mv 991; waveform from a scratch copy of that run's deck). Cause: the fixed folding
+  sources' gates (2 x W 48 L 8 plus a 200 kOhm, 0.8 pF filter) slewed from VDD at 2.3 uA and took 3 us,
+  while the n tail and the sinks were on in 0.5 us; the folding node FT collapsed, the n pair went into
+  triode, TN fell and the n switch turned on with the input at the top rail (mute), so both switches
+  conducted until the fixed sources came up. Shorter copies alone (L 1) made it worse. Fix: fixed
+  sources 24/4 (a quarter of the gate area; offset allows it: 5.2 mV worst of 30 at tt before), their
+  diode at 4.7 uA, filter 50 kOhm and 0.4 pF: the output common mode now settles 1 us after the
+  release; a dip to 0.17 V remains in the first 0.3 us (B rises before A falls).
+- **Offset of the first sizing** (`signoff sim offset --corner tt --samples 30`, 2026-12-23): worst
+  5.18 mV of 30 (limit 10), rms 2.29 mV at the output, no sample fell back to a transient operating
+  point.
+- **0 dB gain 0.014 dB lower with the source at 0.1 VDD at ff** (`signoff sim gain_source_cm --corner
+  ff`, 2026-12-23; limit 0.01 dB; tt 0.0043, ss 0.0047). Cause: the copies kept top and bottom of each
+  folding branch equal but not constant: with the n pair switched off, both branch currents rose by
+  half the n tail (5 to 10.6 uA at ff), the class-AB control moved A up to 1.555 V and the p cascode
+  kept 14 mV of saturation margin, so the loop gain at 1 kHz fell 2.5 times. Fix: each switch current
+  is copied into both nodes of each side (p switch 9/2 into FT and 1/2 into FB; n switch 1/2 out of FB
+  and 1/2 out of FT), so the summing stage sees no common-mode current change at all (R13's wording):
+  0.0011 dB at tt and ff (scratch run of the same deck). That fix is a change of connections (the
+  amplifier designer's commit 508463f) that came too late for the layout to follow in this session:
+  the committed amplifier and its drawn core are the version before it, and gain_source_cm stays as
+  the CI run measures it.
+
+### papavol_bias: supply supervision
+Design failures met while reworking papavol_bias for review R17, each with its cause, its fix and the
+run that showed it. Runs are `signoff sim signoff/papavol.toml BENCH --corner C --samples 0` unless
+named as a scratch run (plain ngspice on the kit's header, device-level exploration).
+
+### The amplifier's least working supply
+
+- **The 0 dB gain at DC says nothing.** A slow VDD ramp with a DC input (first version of
+  `bias_headroom.sp`, 2026-12-23) kept the DC output within 0.01 dB down to 1.02 V (tt) and 1.16 V
+  (ss): the loop gain at DC is large even with devices in triode. Fix: the bench steps VDD and measures
+  the 1 kHz gain (.ac at each step), where the loop gain is about 70 dB and falls as devices leave
+  saturation.
+- **The amplifier oscillates in common mode after a PD release at 1.98 V with MUTE and SHORT low**
+  (tt, scratch run of the first `bias_headroom.sp`, 2026-12-23): the output common mode swings 0.48 to
+  1.73 V until VDD falls under about 1.66 V. This is review R13's large-signal common-mode
+  oscillation; it is the amplifier's, not the bias's. The bench no longer releases PD at full supply.
+- **Operating points at ss fail under about 1.25 V** (scratch, op after alter at each VDD): each
+  step fell back to a transient operating point and the sweep took over 10 minutes. The bench now
+  runs only the .ac at each step (its own operating point); the steps under 1.25 V still fall back.
+- Which devices set the limit in this worktree's amplifier (scratch .dc sweeps, 2026-12-23, 0.5 V
+  differential output): the CMFB tail MCMT leaves saturation at 1.61 V (ff), 1.55 V (tt), 1.51 V (ss);
+  at ss the loaded output stage's MNAB_P is already in triode at 1.67 V and the class-AB bias sink
+  MABS_N leaves at 1.52 V. The input pairs (weak inversion in this worktree) keep saturation down to
+  1.2 V. By the 1 kHz gain the amplifier works far lower (under 1.2 V at tt, 1.22 V at ss, 1.32 V at
+  ff).
+
+### Headroom detector
+
+- **An input-stage replica alone trips too low at ff.** A replica of Vgs(nfet_01v8_lvt) +
+  Vsg(pfet_01v8_lvt) + tail rises at 1.56 V (ss), 1.38 V (tt) and 1.23 V (ff) (scratch `trip` runs,
+  2026-12-23), under the amplifier's least working supply at ff (1.32 V by the 1 kHz gain). Cause: the
+  lvt devices' thresholds fall by about 0.4 V from ss, -40 C to ff, 85 C. A PTAT resistor term cannot
+  make up for it (a PTAT voltage grows only 1.54 times from -40 to 85 C, so 0.24 V more at ff needs
+  0.16 V more at ss, over 1.62 V). Fix: a second detector, a floor: a long pfet_01v8 diode (0.42/16) in
+  strong inversion on the PTAT reference current, whose Vsg is 1.42, 1.44 and 1.45 V at ss, tt, ff
+  (scratch diode characterisation); BOK needs both. H1's replica diodes are long and narrow (0.42/3.5
+  and 0.42/4) for the same reason: at the PTAT current their spread over the corners is smaller.
+- **The first replica (wide, short diodes) tripped at 1.1 V at ss.** The diodes were in weak
+  inversion, far from the 0.12 V overdrive of the amplifier's pairs. Fix: 0.42-wide diodes at L 3.5 to
+  4, sized by the ss trip: L 3 gave 1.53 V, L 4 gave 1.56 V (W 0.42; later W 0.84, below).
+- **Re-arming.** The old latch re-armed only through PD. Fix: MQR pulls Q low while H (no headroom)
+  is high. In a dip the detector says 'no headroom' while the reference still runs, Q goes low and
+  stays low (MCQ), and on the return MSU pulls S up if the reference has stopped; a fast return is also
+  caught by MCS. Bias-alone dips (1 us edges, 10 ns edges, 1 ms return) restart at tt, ss and ff
+  (`bias_trip`, dip_restart_fail = 0).
+- The detectors' PD paths: D1 and D2 to VDD, K1 and K2 to VSS; the bias draws 2.9 nA in PD at ff,
+  1.98 V, 85 C (scratch, 2026-12-23).
+
+### Cases on the whole macro
+
+- **The macro's output oscillates in common mode at tt in the dip case, before the dip as well**
+  (`wake_vdd_dip` at tt, 2026-12-23: over 40 to 60 us, before the dip, the output common mode swings
+  0.47 to 1.55 V and the differential output 0.456 to 0.547 V). Cause: review R13's common-mode limit
+  cycle of this worktree's papavol_amp, with the 20 pF from each output to VSS and the 100 Ohm sources
+  that the cases use (the wake bench has neither). Not the bias's: BOK, the sequence and MUTE behave.
+  The figure dip_pre_dev_pct shows the amplifier's state before the dip beside the after-dip figures.
+- **A plain ngspice rerun of a sign-off deck settled where sign-off did not.** Rerunning
+  `run.sp` in its folder left out the kit's `.spiceinit` (ngbehavior=hsa): without it the tt dip
+  case settled at 0.4996 V by 110 us; with it, the common-mode oscillation above. Reruns for
+  waveforms are made with the `.spiceinit` of the run beside them.
+
+### Current detectors under mismatch
+
+- **BOK never rose in one of 40 draws at tt** (`bias_trip --corner tt --samples 10`, 2026-12-23, the
+  slow-ramp copy of sample 7: C1 at 0.46 V and C2 at 0.91 V with the reference settled). Cause: the
+  replica MNR had 4 units, so fr = 0.79 of the settled current: 21% of margin against about 8% of
+  current mismatch (sigma) between the 8/2 lvt PMOS mirrors in weak inversion. Fix: 3 units (fr = 0.70,
+  30% of margin) and MPA, MPB, MPC at 16/4 (half the mismatch).
+- **H1's rise spread 24 mV (sigma) at ss and reached 1.607 V in 10 draws** (`bias_trip --corner ss
+  --samples 10`, 2026-12-23, 13 mV under 1.62 V). Cause: 0.42-wide replica diodes (0.42/3.5 and
+  0.42/4) and their mirror. Fix: 0.84/7 and 0.84/8 (twice the area each), with L re-set by the ss rise
+  (scratch: 0.84/6 gave 1.50 V, 0.84/7.5 gave 1.53 V): 1.506 to 1.558 V over 10 draws, sigma 17 mV.
+
+### Fast supply falls
+
+- **At ss, BOK stayed high through a 1 us fall to 0.6 V, and MUTE stayed low until the supply came
+  back** (`wake_vdd_dip --corner ss`, 2026-12-23, commit 46417f7: dip_mute_unsafe = 1; MUTE low while
+  VDD rose through 1.0 to 1.1 V on the return, BOK falling only at 81.45 us). Cause: K1 fell in time,
+  but the NAND's pfet_01v8 pull-ups (threshold about 0.9 V at -40 C) left H at 0.35 to 0.55 V while
+  VDD fell through 1.2 to 1.0 V, too low for the NOR's nfet_01v8, and under 0.9 V nothing of the
+  standard-threshold logic (the bias's or the sequencer's) switches at ss. Fix: the NAND's PMOS, the
+  NOR's NMOS on H, the re-arm device MQR and MI3's PMOS in lvt (L 1 for the PMOS, L 0.5 for the NMOS;
+  each has zero Vds in PD). In a bias-alone 1 us dip BOK now falls at VDD = 1.13 V (ss), 0.98 V (tt),
+  1.04 V (ff) (scratch, 2026-12-23).
+
+### papavol_amp: the drawn core
+Design failures met while drawing papavol_amp with `layout/papavol_amp.tcl`, each with its cause and fix.
+
+### Magic DRC: mcon spacing in the resistor heads (2026-12-23)
+- Run: `make layout`, then Magic `drc check` in drc(full) on build/layout/papavol_amp.gds: 80 of mcon.2.
+- Cause: the ladder was given L = 30 with 40 units, so each unit was 0.59 um long and the heads of
+  neighbouring units overlapped; their mcon columns overlapped with different phases. (A metal1 bridge painted
+  over a contact area also splits it: metals are now painted before the contacts in every procedure.)
+- Fix: L in the table is a resistor's whole length (the ladder is 1200 um in 40 units of 30).
+
+### Magic DRC: local interconnect at the tap-ring corners (2026-12-23)
+- Run: as above, 240 of li.5 (li overlap of a contact < 0.08 um in one direction), at the ring corners.
+- Cause: the ring's li was exactly as wide as its contacts, so the corner contact had no overlap either way.
+- Fix: li 0.33 wide over the 0.17 contacts.
+
+### Magic DRC: metal1 notch at a resistor head's via (2026-12-23)
+- Run: as above, met1.2 at a 2.85 um head.
+- Cause: the via pad above the head's metal1 left a 0.135 um gap beside the 0.23 um strap.
+- Fix: the via sits 0.3 um beyond the head.
+
+### Magic DRC: zero-width diffusion in half-micron units (2026-12-23)
+- Run: Magic drc(full) on the first build of the topology's table (wt-amp 4b25b84): diff/tap.1, li.1, poly.4
+  and li.6 at the CMFB loads MCN1/MCN2 (W 1 in two units).
+- Cause: the finger width was computed as W/(units x fingers) in Tcl integer arithmetic: 1/2 = 0.
+- Fix: double() in the finger width and in a resistor unit's length.
+
+### Coupling between a net's two halves (2026-12-23)
+- Run: `signoff extract signoff/papavol_amp.toml papavol_amp`, wiring capacitors summed by net pair:
+  FT_P-FT_N 108 fF, B_P-B_N 109 fF, A_P-A_N 98 fF, VIP-VIN 67 fF.
+- Cause: tracks were in name order, so each P net ran beside its N twin over the whole channel.
+- Fix: the even places of the name order first, then the odd ones, so twins sit half a channel apart; the
+  couplings above fell under the five largest of each net (FT_P's largest is now OUTP, 94 fF, the MIM's own).
+
+### Notes on the extraction
+- Magic counts metal4 over metal3 across a MIM capacitor's whole area (84 aF/um2): about 94 fF beside each
+  33 x 33 um capacitor and 63 fF beside each Cf, in parallel with the MIM device itself (about 4%).
+- A res_high_po cut into units carries a contact head at each end of each unit (about 0.7 kOhm each at
+  W 0.35): RCM_P/N, RF and the ladder are about 5% above their schematic values, RRP about 3% (the
+  ladder's taps and the CM sense stay symmetric).
+- gm against input common mode, extracted against schematic (wt-amp 91fc099, its gm bench, tt,
+  2026-12-23): gm(VDD/2) 81-83 uS against 92 uS (the bench reads gm through Cc, and the wiring adds to
+  Cc), and the largest deviation 16.0% against 13.9%: the p-pair end rose by about 2 points (1.160
+  against 1.139 at 1.40 V) and the n-pair end fell by 1.4 points.
+- The same on wt-amp a2ccebb (`signoff run signoff/papavol_amp.toml` and `signoff sim
+  signoff/papavol_amp.toml gm --corner C --schematic`, 2026-12-23): gm_dev_pct extracted 14.80 / 18.22 /
+  14.69 % at tt / ss / ff against 13.83 / 18.15 / 14.25 % on the schematic; gm_mid_us 85.2 / 105.7 / 77.1
+  against 93.1 / 118.4 / 84.7.
+- The same on wt-amp 9436d50 (sizes only; same commands, 2026-12-23 05:41 UTC): gm_dev_pct extracted
+  15.23 / 15.78 / 14.86 % at tt / ss / ff against 14.15 / 15.00 / 14.26 % on the schematic; gm_mid_us
+  85.1 / 102.0 / 77.2 against 92.8 / 113.1 / 84.7.
+- Wiring capacitance of that extraction (`signoff run signoff/papavol_amp.toml`, pex): 6184 fF in all, of
+  which VSS 2049 and VDD 1479; VIP 233, VIN 207, OUTP 449, OUTN 458, FT_P/N 351/353, FB_P/N 287/268,
+  A_P/N 220/193, B_P/N 248/228, CMC 132, TN 289, TP 255 fF (each net's sum over its wiring capacitors).

@@ -26,5 +26,5 @@ The ports and bias currents that the blocks agree on. Ports are listed in .subck
   papavol_amp it comes out of a diode-connected PMOS from VDD, gate near VDD - 0.5 to 0.9 V). Both are
   off in PD; papavol_amp pulls its own gates to the rails while PD = 1. The currents follow 1/R of
   res_high_po (beta multiplier), so the amplifier's gm tracks the string.
-- BOK: a logic output of papavol_bias, high once the bias current is above 80% of nominal, low in PD
-  and while VDD ramps up.
+- BOK: a logic output of papavol_bias, high once the bias current is above 80% of nominal and the
+  supply leaves the amplifier its headroom (review R17); low in PD, at power-up and during a supply dip.
