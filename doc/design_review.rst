@@ -54,7 +54,7 @@ leaves a binding row without margin; *low* costs margin or coverage.
      - high
      - phase margin 60 degrees at every code and in mute; Cf
      - locked row stability (differential small-step overshoot, 20 pF per output)
-     - met where read: 0.45% worst (codes 0000..0011) (nominal run)
+     - met where read: 5.07% worst (ff, codes 0000..0110) (nominal run)
    * - R6
      - loop gain at 3 kHz too low at ss
      - medium
@@ -106,7 +106,7 @@ leaves a binding row without margin; *low* costs margin or coverage.
        source split into a fixed part from a filtered copy of IBP and a small CMFB-driven part
      - locked rows cm_stability and wake_time; loop.cm_pm_min_deg printed; project row
        wake_mismatch (10 samples a corner); wake.cm_exc_mv printed
-     - cm_stability **missed**: 9.3 to 12.7% (codes 0000..0010), wake 15.8 / 16.2 / 15.5 us, wake in mismatch not run in this session, CM margin 54.6 to 60.7 degrees, CM
+     - cm_stability **missed**: up to 12.5 / 14.8 / 13.1% at tt / ss / ff (codes read), wake 15.8 / 16.2 / 15.5 us, wake in mismatch not run in this session, CM margin 54.6 to 60.7 degrees, CM
        excursion from PD's release to MUTE's release 828 / 756 / 884 mV (the outputs still swing while shorted) (nominal run)
    * - R14
      - output common mode 111 to 221 mV off with the source at a rail; CMFB tail out of saturation

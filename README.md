@@ -64,9 +64,9 @@ table does not hold. Nothing here is signed off.
 | wake time (binding) | at most 40 us | 15.8 | 16.2 | 15.5 | met (nominal run) |
 | quiescent current (binding, tt) | at most 160 uA | 130.1 | (84.2) | (185.7) | met (nominal run) |
 | power-down current (binding, ff) | at most 1 uA | (0.048) | (0.039) | 0.194 | met (nominal run) |
-| function, walk through the codes (binding) | at most 0.1 dB | not finished | not finished | not finished | the nominal run had not finished when this was written |
-| stability, differential (binding) | at most 8.8% | 0.45 worst of codes 0000..0011 | 0.0001 worst of codes 0000..0010 | 0.28 worst of codes 0000..0011 | met where read (nominal run, read from its logs before it ended) |
-| common-mode stability (binding) | at most 8.8% | 10.3..11.4 | 12.1..12.7 | 9.3..10.6 | **missed** (codes 0000..0010, nominal run, read from its logs), pending |
+| function, walk through the codes (binding) | at most 0.1 dB | 0.0255 | 0.0255 | 0.0255 | met (nominal run) |
+| stability, differential (binding) | at most 8.8% | 3.68 (codes 0000..0110) | 0.85 (codes 0000..0100) | 5.07 (codes 0000..0110) | met where read (nominal run, read from its logs before it ended) |
+| common-mode stability (binding) | at most 8.8% | 12.5 (codes 0000..0110) | 14.8 (codes 0000..0100) | 13.1 (codes 0000..0110) | **missed** (nominal run, read from its logs), pending |
 | start-up of the bias (binding) | at most 40 us | 1.77 | 2.33 | 1.56 | met (nominal run) |
 | model agreement, logic reset, setup, hold, route | | | | | not built (next issue), pending |
 | noise (stretch) | at most 25 uVrms | 26.2 | 24.5 | 27.6 | missed at tt and ff, pending |
