@@ -113,7 +113,7 @@ leaves a binding row without margin; *low* costs margin or coverage.
      - medium
      - the neutral hand-over of R13; CMFB sense pair with headroom at ss
      - project rows wake_cm_source_vss and wake_cm_source_vdd (at most 20 mV)
-     - 10.3 and 15.8 mV at tt (the amplifier designer's run of 9436d50); ss and ff not finished in this session (nominal run)
+     - **missed**: 27.1 / 7.4 mV (tt), 35.2 / 33.5 mV (ss) with the source at VSS / VDD; ff not finished; pending (nominal run)
    * - R15
      - no bench excited the common-mode loop; sources of 0 Ohm; 20 pF to VSS in one bench only
      - high
@@ -154,7 +154,7 @@ leaves a binding row without margin; *low* costs margin or coverage.
      - high
      - the kit's clock-gate cell (sky130_fd_sc_hd__dlclkp_1) with a clkbuf_2 on each gated clock
      - project row wake_slow_clock (CLK edges of about 9.3 ns at the pin); hold_slack (next issue)
-     - not finished in this session's nominal run (nominal run); the sequencer released SHORT and MUTE on count with 30 ns edges at tt
+     - **missed at ss**: 70 us, not settled (15.2 ns edges); tt 10.8 us; ff not finished; pending (nominal run); the sequencer released SHORT and MUTE on count with 30 ns edges at tt
        (design run ``wake --at rclk=1k --at cclk=3.2p``)
    * - case 1
      - output common mode after a wake-up with the source at a rail

@@ -73,9 +73,9 @@ table does not hold. Nothing here is signed off.
 | wake step (stretch) | at most 5 mV | 76.4 | 80.3 | 35.5 | missed, pending |
 | R4 switch on-resistance (project) | at most 10 kOhm | 1.58 | 4.88 | 1.13 | met (nominal run) |
 | R7 0 dB gain change at 0.1/0.9 VDD source CM (project) | at most 0.01 dB | 0.0046 | 0.0052 | 0.0154 | missed at ff, pending |
-| R14 output CM after wake-up, source at VSS / VDD (project) | at most 20 mV | not finished | not finished | not finished | the nominal run had not finished when this was written |
+| R14 output CM after wake-up, source at VSS / VDD (project) | at most 20 mV | 27.1 / 7.4 | 35.2 / 33.5 | not finished | **missed** (nominal run), pending |
 | R8 output in power-down (project) | at most 5 mV | 0.137 | 0.517 | 0.101 | met (nominal run) |
-| R20 wake time with 9.3 ns CLK edges (project) | at most 40 us | not finished | not finished | not finished | the nominal run had not finished when this was written |
+| R20 wake time with slow CLK edges, 1 kOhm and 1 pF (project) | at most 40 us | 10.8 (9.3 ns edges) | 70, not settled (15.2 ns edges) | not finished | **missed at ss** (nominal run), pending |
 | R13 wake time in 10 mismatch samples (project) | at most 40 us | not run this session | | | CI's run |
 | R16 pair gm/Id at VDD/2, n / p (review) | at most 12 /V | 11.6 / 20.1 | 14.2 / 21.6 | 10.3 / 17.8 | missed, pending (`amp_op --schematic`, 06:15 UTC) |
 
