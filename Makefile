@@ -63,8 +63,11 @@ model:
 	@echo "make model: not built yet. The Python model fitted from the block benches is later work; see signoff/pending." >&2; exit 1
 longfft:
 	@echo "make longfft: not built yet. The long records come with the datasheet; see signoff/pending." >&2; exit 1
-datasheet:
-	@echo "make datasheet: not built yet. The datasheet comes with the model and the long records; see signoff/pending." >&2; exit 1
+# the datasheet: the curve runs, then doc/datasheet.md and its plots from the last sign-off runs
+# (make signoff) and the long records (make longfft); matplotlib is needed for the plots
+datasheet: netlist logic layout
+	signoff sim tests/cases/design_runs.toml bode gm wake --corner tt,ss,ff --samples 0 --out build/datasheet
+	$(PYTHON) scripts/datasheet.py --curves build/datasheet
 
 clean:
 	rm -rf build spec

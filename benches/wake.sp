@@ -35,16 +35,20 @@ cln outn 0 20p
 .control
 set num_threads=1
 save outp outn clk xdut.mute xdut.short xdut.bok
-tran 20n 80u 0 20n
+* record: the release, the 40 us of the limit, and 10 us more; the settled value is the last 2 us
+tran 20n 50u 0 20n
 let vh = @vdd[dc]
 let trel = 10u
 let vd = v(outp) - v(outn)
 let vc = (v(outp) + v(outn))/2
+* the waveform for the datasheet's plot, in the run folder
+set wr_singlescale
+wrdata wake_wave.txt vd vc v(xdut.mute) v(xdut.short)
 meas tran tmute when v(xdut.mute) = 0.9 fall=last
 meas tran tbok when v(xdut.bok) = 0.9 rise=last
 meas tran tshort when v(xdut.short) = 0.9 fall=last
-meas tran vfin avg vd from=78u to=80u
-meas tran vcfin avg vc from=78u to=80u
+meas tran vfin avg vd from=48u to=50u
+meas tran vcfin avg vc from=48u to=50u
 * settled: the mean of the last 2 us; wake: the later of MUTE's release and the last entry into +-1%
 let out = abs(vd - vfin) gt 0.01*abs(vfin)
 let tset = vecmax(time*out)

@@ -79,3 +79,7 @@ about = "review R9: MUTE's release after BOK's rise, VDD ramped with PD low (the
 figure = "wake_vdd_ramp.mute_after_bok_us"
 min = 13
 unit = "us"
+
+[[bench]]
+name = "bode"          # the datasheet's gain curves (make datasheet)
+deck = "benches/bode.sp"
