@@ -8,7 +8,8 @@ module papavol_ctrl (
     output logic       MUTE,
     output logic       SHORT
 );
-    localparam logic [3:0] MuteAt = 4'd11;  // MUTE falls on the edge that takes the count to 12
+    localparam logic [3:0] MuteAt   = 4'd11;    // MUTE falls on the edge that takes the count to 12
+    localparam logic [3:0] MuteCode = 4'b1001;  // the gain code that CODE and its samples reset to
 
     logic arst_n;
     assign arst_n = ~PD & BOK;
@@ -38,14 +39,20 @@ module papavol_ctrl (
     assign MUTE  = mute_q;
 
     // Gain code: two samples of VOCTL, applied together when they agree; clocked only when awake.
+    // Reset to the mute code with MUTE (review R19), so that no output is unknown in reset.
     logic       code_clk;
     logic [3:0] s1, s2;
     papavol_clkgate u_code_gate (.CLK(CLK), .EN(run), .GCLK(code_clk));
-    always_ff @(posedge code_clk) begin
-        s1 <= VOCTL;
-        s2 <= s1;
-        if (s1 == s2) CODE <= s2;
-    end
+    always_ff @(posedge code_clk or negedge arst_n)
+        if (!arst_n) begin
+            s1   <= MuteCode;
+            s2   <= MuteCode;
+            CODE <= MuteCode;
+        end else begin
+            s1 <= VOCTL;
+            s2 <= s1;
+            if (s1 == s2) CODE <= s2;
+        end
 endmodule
 
 // Clock gate: the kit's latch-based gate cell and a clock buffer, so that the gated clock's edge is

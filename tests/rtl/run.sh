@@ -1,17 +1,38 @@
 #!/usr/bin/env bash
-# Papavol's RTL bench as a figure: compiles and runs tests/rtl/tb_papavol_logic.sv with Icarus
-# Verilog and prints "rtl_checks = N" and "rtl_failures = N". Exits non-zero when the bench does not
-# build, does not run, or prints no closing line (a bench that cannot run is never a pass).
+# Papavol's RTL benches as figures (Icarus Verilog): the self-checking bench against the reference model
+# (tests/rtl/tb_papavol_logic.sv: rtl_checks, rtl_failures) and the reset test
+# (tests/rtl/tb_papavol_reset.sv: reset_checks, reset_unknown_outputs). Exits non-zero when either bench
+# does not build, does not run, or prints no closing line (a bench that cannot run is never a pass).
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 out=${SIGNOFF_DIR:-$root/build/rtl}
 mkdir -p "$out"
 kit=${PDK_ROOT:-/opt/pdk}/${PDK:-sky130A}/libs.ref/sky130_fd_sc_hd/verilog   # the clock-gate cells' models
-iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$out/tb" "$root/tests/rtl/tb_papavol_logic.sv" \
-    "$root/rtl/papavol_tapdec.sv" "$root/rtl/papavol_ctrl.sv" "$kit/primitives.v" "$kit/sky130_fd_sc_hd.v"
-vvp -n "$out/tb" > "$out/tb.log" 2>&1 || { cat "$out/tb.log"; exit 1; }
-cat "$out/tb.log"
-line=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$out/tb.log" | tail -n 1) || { echo "rtl: no closing line" >&2; exit 1; }
+rtl=("$root/rtl/papavol_tapdec.sv" "$root/rtl/papavol_ctrl.sv" "$kit/primitives.v" "$kit/sky130_fd_sc_hd.v")
+
+fail() { echo "rtl: $*" >&2; exit 1; }
+
+run_bench() {   # name: build and run tests/rtl/NAME.sv, leaving NAME.log
+    local name=$1
+    rm -f "$out/$name" "$out/$name.log"
+    iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$out/$name" "$root/tests/rtl/$name.sv" "${rtl[@]}" \
+        > "$out/$name.build.log" 2>&1 || { cat "$out/$name.build.log" >&2; fail "$name did not build"; }
+    vvp -n "$out/$name" > "$out/$name.log" 2>&1 || { cat "$out/$name.log" >&2; fail "$name did not run"; }
+    cat "$out/$name.log"
+}
+
+run_bench tb_papavol_logic
+line=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$out/tb_papavol_logic.log" | tail -n 1) \
+    || fail "tb_papavol_logic printed no closing line"
 p=${line%% passed*}; f=${line#*passed, }; f=${f%% failed}
+
+run_bench tb_papavol_reset
+line=$(grep -E '^[0-9]+ resets checked, [0-9]+ output bits unknown$' "$out/tb_papavol_reset.log" | tail -n 1) \
+    || fail "tb_papavol_reset printed no closing line"
+rc=${line%% resets*}; ru=${line#*checked, }; ru=${ru%% output*}
+[ "$rc" -gt 0 ] || fail "tb_papavol_reset checked no reset"
+
 echo "rtl_checks = $((p + f))"
 echo "rtl_failures = $f"
+echo "reset_checks = $rc"
+echo "reset_unknown_outputs = $ru"
