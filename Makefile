@@ -4,6 +4,7 @@
 #   make thd CODE=0000 CORNER=tt      1 kHz transient, harmonics 2..9
 #   make offset|gm|iq|ipd|noise|loop|walk|startup [SAMPLES=30] [SEED=n]  the other benches
 #   make cases                        the review's cases; make signoff: the sign-off run
+#   make flow                         the logic through the kit's OpenROAD flow: slack, route violations
 #   make test                         the test command of the README (what CI runs)
 CORNER ?= tt
 TEMP ?=
@@ -20,7 +21,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LOGICNETS := $(LOGIC:%=build/logic/%.spice)
 SIM = signoff sim signoff/papavol.toml --corner $(CORNER) --samples $(SAMPLES) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) $(if $(SEED),--seed $(SEED))
 
-.PHONY: all netlist logic gains offset gm thd wake iq ipd noise loop walk startup cases signoff test \
+.PHONY: all netlist logic flow gains offset gm thd wake iq ipd noise loop walk startup cases signoff test \
         layout model longfft datasheet clean
 all: netlist logic
 
@@ -28,8 +29,14 @@ netlist: $(NETLISTS)
 build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.sh
 	scripts/netlist.sh $*
 
+# the logic as the flow routed it (clock tree, hold repair, wiring), as SPICE of the kit's cells
+flow: build/flow/flow.stamp
+build/flow/flow.stamp: rtl/papavol_tapdec.sv rtl/papavol_ctrl.sv flow/config.mk flow/constraint.sdc flow/post_cts.tcl \
+                       scripts/flow.sh scripts/flow_figures.py
+	bash scripts/flow.sh
+
 logic: $(LOGICNETS)
-build/logic/%.spice: rtl/papavol_tapdec.sv rtl/papavol_ctrl.sv scripts/logic_spice.py scripts/synth_logic.tcl
+build/logic/%.spice: build/flow/flow.stamp scripts/logic_spice.py scripts/flow_netlist.tcl
 	$(PYTHON) scripts/logic_spice.py $*
 
 gains offset gm wake iq ipd noise loop walk startup: netlist logic

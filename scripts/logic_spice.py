@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
-"""Synthesise a Papavol logic module to sky130_fd_sc_hd and write it as a SPICE subcircuit of the
-kit's cells, so that benches simulate the logic's transistors.
+"""Write a Papavol logic module, as the OpenROAD flow routed it, as a SPICE subcircuit of the kit's
+cells, so that benches simulate the logic's transistors with its clock tree, hold repair and wiring.
 
     python3 scripts/logic_spice.py papavol_ctrl [OUTDIR]     (default OUTDIR: build/logic)
 
-Yosys (read_slang) maps the RTL; this script turns Yosys's JSON netlist into
-'.subckt TOP <ports, buses expanded MSB first> VDD VSS', with each kit cell's pins in the order of its
-.subckt line in the kit's SPICE library, VPWR/VPB on VDD and VGND/VNB on VSS. The output is generated:
-never edit it.
+Reads the flow's routed Verilog and its extracted parasitics (build/flow/TOP/results/sky130hd/TOP/base/
+6_final.v and 6_final.spef, made by scripts/flow.sh). Yosys reads the Verilog (scripts/flow_netlist.tcl);
+this script writes '.subckt TOP <ports, buses expanded MSB first> VDD VSS', with each kit cell's pins in
+the order of its .subckt line in the kit's SPICE library, VPWR/VPB on VDD and VGND/VNB on VSS, an output
+left open by the flow on a net of its own, and each net's wiring capacitance from the SPEF (its total,
+coupling included) as one capacitor to VSS. The output is generated: never edit it.
 """
 import json
 import os
@@ -20,6 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
 KIT_SPICE = PDK / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 RAILS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
+PHYSICAL = re.compile(r"sky130_fd_sc_hd__(tapvpwrvgnd|fill|decap|diode)_")
 
 
 def kit_pin_orders():
@@ -32,7 +35,7 @@ def kit_pin_orders():
 
 
 def rtl_port_order(top):
-    """The module's ports in the order of its header in rtl/ (Yosys's JSON does not keep it)."""
+    """The module's ports in the order of its header in rtl/ (the netlists do not keep it)."""
     for src in sorted((ROOT / "rtl").glob("*.sv")):
         m = re.search(r"\bmodule\s+%s\s*\((.*?)\);" % re.escape(top), src.read_text(), re.S)
         if m:
@@ -48,34 +51,72 @@ def port_names(name, port):
     return [(f"{name}{i}", b) for i, b in reversed(list(enumerate(bits)))]
 
 
+def spef_caps(path):
+    """{net name as in the Verilog, brackets and dots unescaped: total capacitance in farads}."""
+    text = path.read_text()
+    unit = re.search(r"^\*C_UNIT\s+(\S+)\s+(\S+)", text, re.M)
+    if not unit:
+        sys.exit(f"logic_spice: no *C_UNIT in {path}")
+    scale = float(unit.group(1)) * {"PF": 1e-12, "FF": 1e-15, "NF": 1e-9}[unit.group(2).upper()]
+    names = {}
+    block = re.search(r"^\*NAME_MAP\s*\n(.*?)\n\s*\n", text, re.M | re.S)
+    if block:
+        for line in block.group(1).splitlines():
+            words = line.split()
+            if len(words) == 2:
+                names[words[0]] = words[1]
+    caps = {}
+    for ref, total in re.findall(r"^\*D_NET\s+(\S+)\s+(\S+)", text, re.M):
+        caps[names.get(ref, ref).replace("\\", "")] = float(total) * scale
+    return caps
+
+
 def main():
     top = sys.argv[1]
     out = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "build/logic"
     out.mkdir(parents=True, exist_ok=True)
     stem = out / top
-    env = dict(os.environ, TOP=top, OUT=str(stem), TMPDIR="/tmp")
+    base = ROOT / "build/flow" / top / "results/sky130hd" / top / "base"
+    routed, spef = base / "6_final.v", base / "6_final.spef"
+    for f in (routed, spef):
+        if not f.is_file():
+            sys.exit(f"logic_spice: {f} is missing: run the flow first (make flow)")
+    env = dict(os.environ, TOP=top, OUT=str(stem), ROUTED=str(routed), TMPDIR="/tmp")
     env.setdefault("PDK_ROOT", "/opt/pdk")
     env.setdefault("PDK", "sky130A")
-    run = subprocess.run(["yosys", "-q", "-c", "scripts/synth_logic.tcl"], cwd=ROOT, env=env,
+    run = subprocess.run(["yosys", "-q", "-c", "scripts/flow_netlist.tcl"], cwd=ROOT, env=env,
                          capture_output=True, text=True)
     if run.returncode != 0:
         sys.stderr.write(run.stdout + run.stderr)
-        sys.exit(f"logic_spice: yosys failed for {top}")
-    module = json.loads(Path(f"{stem}.json").read_text())["modules"][top]
+        sys.exit(f"logic_spice: yosys could not read {routed}")
+    modules = json.loads(Path(f"{stem}.json").read_text())["modules"]
+    module = modules[top]
     orders = kit_pin_orders()
 
     net = {}          # bit id -> net name
+    verilog = {}      # bit id -> the Verilog's net name, as the SPEF names it
     ports = []
-    for name, port in sorted(module["ports"].items(), key=lambda kv: rtl_port_order(top).index(kv[0])):
+    order = rtl_port_order(top)
+    if sorted(order) != sorted(module["ports"]):
+        sys.exit(f"logic_spice: the routed {top} has ports {sorted(module['ports'])}, the RTL {sorted(order)}")
+    for name, port in sorted(module["ports"].items(), key=lambda kv: order.index(kv[0])):
         for pname, bit in port_names(name, port):
             if isinstance(bit, str):
                 sys.exit(f"logic_spice: port {pname} of {top} is a constant {bit}")
-            net.setdefault(bit, pname)
+            if bit in net:
+                sys.exit(f"logic_spice: ports {net[bit]} and {pname} of {top} are one net")
+            net[bit] = pname
             ports.append(pname)
     for name, info in module["netnames"].items():
-        for i, bit in enumerate(info["bits"]):
-            if isinstance(bit, int) and bit not in net:
-                net[bit] = "n_" + re.sub(r"[^A-Za-z0-9_]", "_", name) + (f"_{i}" if len(info["bits"]) > 1 else "")
+        bits = info["bits"]
+        offset = info.get("offset", 0)
+        for i, bit in enumerate(bits):
+            if not isinstance(bit, int):
+                continue
+            vname = f"{name}[{offset + i}]" if len(bits) > 1 else name
+            verilog.setdefault(bit, vname)
+            if bit not in net:
+                net[bit] = "n_" + re.sub(r"[^A-Za-z0-9_]", "_", vname)
 
     def node(bit):
         if bit == "0":
@@ -86,27 +127,47 @@ def main():
             sys.exit(f"logic_spice: undefined bit {bit!r} in {top}")
         return net[bit]
 
-    lines = [f"* {top}: generated by scripts/logic_spice.py from rtl/ (Yosys read_slang, sky130_fd_sc_hd). Do not edit.",
+    lines = [f"* {top}: generated by scripts/logic_spice.py from the flow's routed netlist and its "
+             f"parasitics (build/flow, sky130_fd_sc_hd). Do not edit.",
              f".subckt {top} {' '.join(ports)} VDD VSS"]
-    # A port driven straight from another port or a rail needs a wire: a 0 V source would be an
-    # ideal element, so such ports are refused here and must be buffered in the RTL instead.
-    for i, (cname, cell) in enumerate(sorted(module["cells"].items())):
+    cells = 0
+    for cname, cell in sorted(module["cells"].items()):
         ctype = cell["type"]
+        if PHYSICAL.match(ctype):
+            continue
         if ctype not in orders:
             sys.exit(f"logic_spice: {ctype} is not a cell of {KIT_SPICE}")
         pins = []
         for pin in orders[ctype]:
             if pin in RAILS:
                 pins.append(RAILS[pin])
+                continue
+            bits = cell["connections"].get(pin)
+            if not bits:
+                if modules.get(ctype, {}).get("ports", {}).get(pin, {}).get("direction") != "output":
+                    sys.exit(f"logic_spice: input {pin} of {cname} ({ctype}) is not connected")
+                pins.append(f"n_open_{cells}_{pin}")      # an output the flow left open
+            elif len(bits) != 1:
+                sys.exit(f"logic_spice: pin {pin} of {cname} ({ctype}) is not one bit")
             else:
-                bits = cell["connections"].get(pin)
-                if bits is None or len(bits) != 1:
-                    sys.exit(f"logic_spice: pin {pin} of {cname} ({ctype}) is not connected once")
                 pins.append(node(bits[0]))
-        lines.append(f"x{i} {' '.join(pins)} {ctype}")
+        lines.append(f"x{cells} {' '.join(pins)} {ctype}")
+        cells += 1
+
+    # wiring capacitance of each net, from the flow's extraction
+    caps = spef_caps(spef)
+    known = {v: b for b, v in verilog.items()}
+    wired = 0
+    for vname, c in sorted(caps.items()):
+        if vname not in known:
+            sys.exit(f"logic_spice: the SPEF names a net {vname} that the routed netlist does not have")
+        if c > 0:
+            lines.append(f"cw{wired} {net[known[vname]]} VSS {c:.4g}")
+            wired += 1
     lines.append(f".ends {top}")
     Path(f"{stem}.spice").write_text("\n".join(lines) + "\n")
-    print(f"logic_spice: {stem}.spice ({len(module['cells'])} cells)")
+    total = sum(caps.values())
+    print(f"logic_spice: {stem}.spice ({cells} cells, {wired} wire capacitances, {total * 1e15:.1f} fF in all)")
 
 
 if __name__ == "__main__":
