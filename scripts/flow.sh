@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
 # Papavol logic through the kit's stock OpenROAD flow (ORFS at $FLOW_HOME, sky130hd, flow/config.mk):
 # papavol_ctrl and papavol_tapdec, each from an emptied work folder build/flow/DESIGN, side by side.
-# Then prints the flow's figures from its reports (scripts/flow_figures.py) and leaves build/flow/flow.stamp
-# for make. Exits non-zero when a flow fails or a figure cannot be read.
+# Then prints the flow's figures from its reports (scripts/flow_figures.py), runs the RTL benches on the
+# routed netlists (tests/rtl/run.sh --gates) and leaves build/flow/flow.stamp for make. Exits non-zero
+# when a flow fails, a figure cannot be read, or the benches do not build or run.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
@@ -28,4 +29,7 @@ for i in "${!designs[@]}"; do
 done
 [ "$status" = 0 ] || exit 1
 python3 "$root/scripts/flow_figures.py" "$work" "${designs[@]}"
+# the RTL benches again on the routed netlists, with the kit's cell models
+bash "$root/tests/rtl/run.sh" --gates > "$work/gates.log" 2>&1 || { cat "$work/gates.log" >&2; exit 1; }
+grep -E '^gate_[a-z_]+ = [0-9]+$' "$work/gates.log"
 touch "$work/flow.stamp"

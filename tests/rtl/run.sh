@@ -1,21 +1,35 @@
 #!/usr/bin/env bash
 # Papavol's RTL benches as figures (Icarus Verilog): the self-checking bench against the reference model
 # (tests/rtl/tb_papavol_logic.sv: rtl_checks, rtl_failures) and the reset test
-# (tests/rtl/tb_papavol_reset.sv: reset_checks, reset_unknown_outputs). Exits non-zero when either bench
-# does not build, does not run, or prints no closing line (a bench that cannot run is never a pass).
+# (tests/rtl/tb_papavol_reset.sv: reset_checks, reset_unknown_outputs). With --gates, the same benches on
+# the flow's routed netlists (build/flow), printed as gate_checks, gate_failures, gate_reset_checks and
+# gate_reset_unknown_outputs. Exits non-zero when either bench does not build, does not run, or prints
+# no closing line (a bench that cannot run is never a pass).
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
-out=${SIGNOFF_DIR:-$root/build/rtl}
+kit=${PDK_ROOT:-/opt/pdk}/${PDK:-sky130A}/libs.ref/sky130_fd_sc_hd/verilog   # the kit cells' models
+if [ "${1:-}" = --gates ]; then
+    out=${SIGNOFF_DIR:-$root/build/flow}/gates
+    routed=$root/build/flow/%s/results/sky130hd/%s/base/6_final.v
+    rtl=("$(printf "$routed" papavol_tapdec papavol_tapdec)" "$(printf "$routed" papavol_ctrl papavol_ctrl)")
+    defines=(-DGATES)
+    prefix=gate_
+else
+    out=${SIGNOFF_DIR:-$root/build/rtl}
+    rtl=("$root/rtl/papavol_tapdec.sv" "$root/rtl/papavol_ctrl.sv")
+    defines=()
+    prefix=
+fi
+rtl+=("$kit/primitives.v" "$kit/sky130_fd_sc_hd.v")
 mkdir -p "$out"
-kit=${PDK_ROOT:-/opt/pdk}/${PDK:-sky130A}/libs.ref/sky130_fd_sc_hd/verilog   # the clock-gate cells' models
-rtl=("$root/rtl/papavol_tapdec.sv" "$root/rtl/papavol_ctrl.sv" "$kit/primitives.v" "$kit/sky130_fd_sc_hd.v")
 
 fail() { echo "rtl: $*" >&2; exit 1; }
 
 run_bench() {   # name: build and run tests/rtl/NAME.sv, leaving NAME.log
     local name=$1
     rm -f "$out/$name" "$out/$name.log"
-    iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$out/$name" "$root/tests/rtl/$name.sv" "${rtl[@]}" \
+    iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 ${defines[@]+"${defines[@]}"} -o "$out/$name" \
+        "$root/tests/rtl/$name.sv" "${rtl[@]}" \
         > "$out/$name.build.log" 2>&1 || { cat "$out/$name.build.log" >&2; fail "$name did not build"; }
     vvp -n "$out/$name" > "$out/$name.log" 2>&1 || { cat "$out/$name.log" >&2; fail "$name did not run"; }
     cat "$out/$name.log"
@@ -32,7 +46,12 @@ line=$(grep -E '^[0-9]+ resets checked, [0-9]+ output bits unknown$' "$out/tb_pa
 rc=${line%% resets*}; ru=${line#*checked, }; ru=${ru%% output*}
 [ "$rc" -gt 0 ] || fail "tb_papavol_reset checked no reset"
 
-echo "rtl_checks = $((p + f))"
-echo "rtl_failures = $f"
-echo "reset_checks = $rc"
-echo "reset_unknown_outputs = $ru"
+if [ -n "$prefix" ]; then
+    echo "${prefix}checks = $((p + f))"
+    echo "${prefix}failures = $f"
+else
+    echo "rtl_checks = $((p + f))"
+    echo "rtl_failures = $f"
+fi
+echo "${prefix}reset_checks = $rc"
+echo "${prefix}reset_unknown_outputs = $ru"

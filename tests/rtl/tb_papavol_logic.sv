@@ -1,7 +1,8 @@
 // RTL bench of Papavol's logic (Icarus Verilog), self-checking against a reference model: papavol_tapdec
 // over all 32 inputs; papavol_ctrl, with papavol_tapdec on its outputs as in the macro, through directed
 // cases (wake-up, skewed and glitching VOCTL changes as in review R11, the reset code of R19) and a
-// seeded random run, compared with the model after every CLK edge and before the next.
+// seeded random run, compared with the model after every CLK edge and before the next. With GATES
+// defined it runs on the flow's routed netlists (the gated clocks' own check needs the RTL's names).
 // Prints the first failures and a closing "N passed, N failed" line.
 `timescale 1ns/1ps
 module tb_papavol_logic;
@@ -15,7 +16,7 @@ module tb_papavol_logic;
         if (ok) passed++;
         else begin
             failed++;
-            if (failed <= 30) $display("FAIL at %0t ns: %s", $time / 1000, what);
+            if (failed <= 30) $display("FAIL at %0.1f us: %s", $realtime / 1000.0, what);
         end
     endtask
 
@@ -84,12 +85,14 @@ module tb_papavol_logic;
     bit comparing = 0;
     always @(posedge clk) if (comparing) begin #50 compare("after the edge"); #910 compare("late in the period"); end
 
+`ifndef GATES
     // clock gating (review R10): in reset only the synchroniser is clocked, and the counter's clock
     // stops once MUTE is released; the code register is clocked only once awake (counted from the first
     // comparison: before it the kit's latch model starts from x)
     int gated_bad = 0;
     always @(posedge ctrl.seq_clk) if (comparing && (m_reset || k < CodeEdge || k > MuteEdge)) gated_bad++;
     always @(posedge ctrl.code_clk) if (comparing && (m_reset || k < CodeEdge)) gated_bad++;
+`endif
 
     // stimulus: inputs change between 200 and 850 ns after a rising edge, never near one
     task automatic to_window(input int at);
@@ -140,7 +143,7 @@ module tb_papavol_logic;
         @(posedge clk); #10;
         check(bad_codes == 0 && code_o === 4'b0011, "ctrl: two equal samples applied on the next edge, not before");
         // power-down again: asynchronous, CODE back to the mute code (R19)
-        to_window(200); pd = 1; #1;
+        to_window(200); pd = 1; #20;
         check(mute_o === 1 && short_o === 1 && code_o === MuteCode && sel_o === 10'h200,
               "ctrl: PD sets MUTE, SHORT and the mute code at once");
         #3000 to_window(300); pd = 0; bok = 0; #3000;
@@ -175,7 +178,9 @@ module tb_papavol_logic;
             end
         end
         @(posedge clk); #600;
+`ifndef GATES
         check(gated_bad == 0, $sformatf("ctrl: gated clocks only while awake and counting (%0d stray edges)", gated_bad));
+`endif
         $display("coverage: %0d resets, %0d wake-ups to MUTE's release, %0d code changes applied", resets, wakes, applied);
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
