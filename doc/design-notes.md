@@ -481,3 +481,35 @@ Design failures met while drawing papavol_amp with `layout/papavol_amp.tcl`, eac
 - Wiring capacitance of that extraction (`signoff run signoff/papavol_amp.toml`, pex): 6184 fF in all, of
   which VSS 2049 and VDD 1479; VIP 233, VIN 207, OUTP 449, OUTN 458, FT_P/N 351/353, FB_P/N 287/268,
   A_P/N 220/193, B_P/N 248/228, CMC 132, TN 289, TP 255 fF (each net's sum over its wiring capacitors).
+
+## Third round (2026-12-23): the model, the routed logic, mute, the datasheet
+
+### Lead's runs
+
+- **Wake-up not finished at ss with slow CLK edges** (`signoff sim signoff/papavol.toml wake --corner ss
+  --at rclk=1k --at cclk=1p`, 2026-12-23 10:20 UTC: wake_us 70 (the record's end), CLK edge 15.2 ns at
+  the pin; a scratch copy of that run's deck with the logic's nets saved). The reset synchroniser's
+  second flip-flop (run) toggled at every CLK edge, the counter lost counts, and at 63 us CODE read 1111
+  for 5 us (the output muted again). Cause: a sky130_fd_sc_hd__dfrtp_1 with D tied high, clocked through
+  the bench's pin cell and 1 kOhm / 1 pF (15 ns edges) at ss, -40 C, 1.62 V, loses its state at a
+  falling CLK edge (scratch deck of two flip-flops: Q fell from 1.62 V to 0 at 3.2 us); the kit's cells
+  are characterised for input edges of about 1.5 ns, and the flip-flops and the clock-gate cells took
+  CLK straight from the pin. Fix: the pin's clock through a kit clock buffer (clkbuf_2) before any
+  flip-flop or gate cell; in the same scratch deck the buffered flip-flops kept their state over every
+  edge.
+  With the flow's routed netlist (its clock tree puts a root buffer between the pin and every
+  flip-flop) the same case at tt gave 15.84 us, as with sharp edges (logic helper's run
+  `signoff sim signoff/papavol.toml wake --corner tt`, 2026-12-23 10:08 UTC); before it, with the bare
+  synthesis, the slow edges at tt made the counter skip counts (mute released after 9.5 us for 14.5,
+  `signoff sim signoff/papavol.toml wake --corner tt`, 2026-12-23 11:40 UTC, CLK edge 9.3 ns).
+- **Mute attenuation at DC 86.6 dB where 1 kHz gave 119.5 dB** (`signoff sim signoff/papavol.toml mute
+  --corner tt --samples 0`, 2026-12-23 10:05 UTC, main's amplifier of commit 9436d50; the new project
+  rows ask 90 dB). The seven mute codes are one circuit (the decoder selects SEL9 for each), yet the DC
+  figure took two values, 86.6 and 119.5 dB, according to the route by which ngspice found the operating
+  point (transient op or true gmin stepping). A scratch copy printed both operating points: the
+  switch-current mirror and copy nodes (NSW 0.335 against 0.175 V, PCP, PCX) differ, the nodes that carry
+  only nA at VDD/2 in mute. Cause: those nodes are barely defined when both switches are off. The bleeds
+  into the switch mirrors (MNBL, MPBL; helper amp's commit 51a2013) give them a defined current.
+- **Wake record shortened from 80 to 50 us** (benches/wake.sp): the limit is 40 us after the release at
+  10 us, the settled value is read over the last 2 us; the same figure at tt (15.838 us,
+  `signoff sim signoff/papavol.toml wake --corner tt`, 2026-12-23 11:40 UTC, against 15.838 us with 80 us).
