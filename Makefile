@@ -59,10 +59,17 @@ layout: build/netlist/papavol_amp.spice
 	  -rd lyp=$${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/klayout/tech/sky130A.lyp
 	signoff run signoff/papavol_amp.toml --only drc,lvs,pex
 	signoff extract signoff/papavol_amp.toml papavol_amp
-model:
-	@echo "make model: not built yet. The Python model fitted from the block benches is later work; see signoff/pending." >&2; exit 1
-longfft:
-	@echo "make longfft: not built yet. The long records come with the datasheet; see signoff/pending." >&2; exit 1
+# the model bench fits the model at the corner and runs its transistor reference; the table from its fit
+GDS := $(if $(wildcard build/layout/papavol_amp.gds),,layout)
+model: netlist logic $(GDS)
+	$(SIM) --out build/sim/model model
+	$(PYTHON) model/papavol_model.py table build/sim/model/spec/model/$(CORNER)/model_params.json
+LONGFFT_SIM := signoff sim signoff/papavol.toml model --corner tt,ss,ff --samples 0 -j 2 --out build/sim/longfft
+longfft: netlist logic $(GDS)
+	@mkdir -p build/sim; started=$$(date -u '+%Y-%m-%d %H:%M UTC'); \
+	$(LONGFFT_SIM) >build/sim/longfft.log 2>&1; rc=$$?; cat build/sim/longfft.log; \
+	$(PYTHON) model/longfft.py --out doc/longfft.md --command "$(LONGFFT_SIM)" --started "$$started" --sim-exit $$rc \
+	  build/sim/longfft/spec/model/tt build/sim/longfft/spec/model/ss build/sim/longfft/spec/model/ff
 datasheet:
 	@echo "make datasheet: not built yet. The datasheet comes with the model and the long records; see signoff/pending." >&2; exit 1
 
