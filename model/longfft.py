@@ -13,7 +13,7 @@ import papavol_model as pm  # noqa: E402
 FS = 96e3                # sample rate
 N = 2 ** 20              # record length: 10.9 s
 BIN0 = 10923             # fundamental's bin: 1000.03 Hz, whole periods (coherent, no window)
-V_PEAK = 1.0             # 2 Vpp differential out at every code
+V_SRC = 1.0              # source peak, differential: 2 Vpp, the THD bench's level at every code
 SEED = 20261223          # noise draws: SEED + 100 * corner index + code
 HMAX = 9
 
@@ -22,8 +22,9 @@ def record(m, code, rng):
     """Fundamental, the model's harmonics and its output noise (seeded Gaussian shaped by the .noise density)."""
     n = np.arange(N)
     f0 = BIN0 * FS / N
-    x = V_PEAK * np.cos(2 * np.pi * f0 * n / FS)
-    for k, a in enumerate(pm.harmonics(m, code, V_PEAK), start=2):
+    v = V_SRC * abs(pm.gain(m, code))
+    x = v * np.cos(2 * np.pi * f0 * n / FS)
+    for k, a in enumerate(pm.harmonics(m, code, v), start=2):
         x += a * np.cos(2 * np.pi * k * f0 * n / FS)
     f = np.arange(N // 2 + 1) * FS / N
     s = np.zeros_like(f)
@@ -71,16 +72,17 @@ def corner_section(i, folder):
              f"Model: A0 {20 * np.log10(amp['a0']):.2f} dB, poles "
              + ", ".join(f"{p:.4g} Hz" for p in amp["poles_hz"])
              + f"; amplifier noise {1e9 * float(pm.noise_density(1e3, amp)):.1f} nV/rtHz at 1 kHz; distortion "
-             f"b2..b5 = " + ", ".join(f"{b:.4g}" for b in dist["b"])
+             f"b2..b7 = " + ", ".join(f"{b:.4g}" for b in dist["b"])
              + f", fitted to the transistors' record at code 0000 (THD {dist['record_thd_db']:.2f} dB, harmonics 2..9).",
-             "", "| code | gain, dB | THD, dB | THD+N, dB | noise, uVrms | model THD, dB | model noise, uVrms | "
+             "", "| code | gain, dB | out, Vpp | THD, dB | THD+N, dB | noise, uVrms | model THD, dB | model noise, uVrms | "
              + " | ".join(f"H{k}, dB" for k in range(2, HMAX + 1)) + " |",
-             "|" + "---|" * (7 + HMAX - 1)]
+             "|" + "---|" * (8 + HMAX - 1)]
     g = pm.gains_db(m)
     for code in range(pm.CODES):
         r = analyse(record(m, code, rng))
-        lines.append(f"| {code:04b} | {g[code]:.4f} | {r['thd_db']:.1f} | {r['thdn_db']:.1f} | {r['noise_uvrms']:.2f} | "
-                     f"{pm.thd_db(m, code, V_PEAK):.1f} | {pm.noise_uvrms(m, code):.2f} | "
+        v = V_SRC * abs(pm.gain(m, code))
+        lines.append(f"| {code:04b} | {g[code]:.4f} | {r['fund_vpp']:.3f} | {r['thd_db']:.1f} | {r['thdn_db']:.1f} | "
+                     f"{r['noise_uvrms']:.2f} | {pm.thd_db(m, code, v):.1f} | {pm.noise_uvrms(m, code):.2f} | "
                      + " | ".join(f"{h:.1f}" for h in r["h_db"]) + " |")
     return lines, True
 
@@ -110,7 +112,7 @@ def main():
              "- The model bench fits the model at each corner from its block benches (benches/model/), on the "
              "extracted papavol_amp, no mismatch.",
              f"- Record: {N} samples at {FS / 1e3:g} kHz ({N / FS:.1f} s), fundamental {BIN0 * FS / N:.2f} Hz in whole "
-             "periods (no window), 2 Vpp differential out at every code; harmonics 2..5 of the model's distortion "
+             "periods (no window), the THD bench's source at every code (2 Vpp differential, 100 Ohm per side); harmonics 2..7 of the model's distortion "
              "polynomial, each divided by the loop's 1 + T at its frequency; output noise from the .noise "
              f"densities (amplifier and strings), a seeded Gaussian draw (seed {SEED} + 100 x corner + code).",
              "- THD: harmonics 2..9 over the fundamental. THD+N: everything in 20 Hz to 20 kHz but the "

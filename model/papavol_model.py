@@ -9,7 +9,7 @@ CODES = 9                # codes 0000..1000
 STEP_DB = 3.0            # nominal step between neighbouring codes
 F0 = 1e3                 # signal frequency of the gain and THD rows
 KB = 1.380649e-23        # Boltzmann constant, J/K
-DIST_ORDER = 5           # distortion polynomial v^2 .. v^5
+DIST_ORDER = 7           # distortion polynomial v^2 .. v^7
 NOISE_BAND = (20.0, 20e3)
 
 
@@ -232,7 +232,7 @@ def record_harmonics(t, v, f0=F0, kmax=9):
 
 
 def fit_distortion(h, m, code=0):
-    """Output-referred open-loop curvature p(v) = b2 v^2 + ... + b5 v^5 from the closed-loop harmonics h
+    """Output-referred open-loop curvature p(v) = b2 v^2 + ... + b7 v^7 from the closed-loop harmonics h
     (h[0] the fundamental): the loop divides harmonic k by |1 + T(k f0)|, so p's harmonic k at the
     record's level is |h_k| |1 + T(k f0)|, signed as the in-phase part of h_k."""
     v1 = abs(h[0])
@@ -253,7 +253,7 @@ def fit_distortion(h, m, code=0):
 
 
 def harmonics(m, code=0, v_peak=1.0):
-    """Amplitudes of harmonics 2..5 at the output for a fundamental of v_peak (differential)."""
+    """Amplitudes of harmonics 2..7 at the output for a fundamental of v_peak (differential)."""
     b = m["distortion"]["b"]
     out = []
     for k in range(2, DIST_ORDER + 1):
@@ -348,7 +348,7 @@ def table(m, ref_g_db=None):
               f"- offset at code 0000: {fg['offset_mv']:.4g} mV (input-referred {amp['vos_in_uv']:.4g} uV)",
               f"- noise at code 0000, 20 Hz to 20 kHz: {fg['noise_uvrms']:.2f} uVrms (amplifier "
               f"{1e9 * float(noise_density(1e3, amp)):.1f} nV/rtHz at 1 kHz)",
-              f"- THD at code 0000, 2 Vpp out: {fg['thd_db']:.2f} dB; distortion polynomial b2..b5 = "
+              f"- THD at code 0000, 2 Vpp out: {fg['thd_db']:.2f} dB; distortion polynomial b2..b7 = "
               + ", ".join(f"{b:.4g}" for b in m["distortion"]["b"]) + " (V^1-n)"]
     if ref_g_db is not None:
         lines.append(f"- agreement with the transistors, largest step-error difference: "

@@ -88,7 +88,7 @@ class KnownAnswers(unittest.TestCase):
         d = pm.fit_distortion(h, m)
         # open loop: 1e-4 x |1 + T| = 0.0501 of cos(3x) = b3 / 4
         self.assertAlmostEqual(d["b"][1], 4 * 1e-4 * 501, delta=1e-7)
-        for i in (0, 2, 3):
+        for i in (0, 2, 3, 4, 5):
             self.assertAlmostEqual(d["b"][i], 0.0, delta=1e-9)
         m["distortion"] = d
         self.assertAlmostEqual(pm.thd_db(m, 0, 1.0), -80.0, delta=1e-6)
