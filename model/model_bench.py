@@ -127,6 +127,7 @@ def run_deck(name, workdir, header, netlist, expect):
 
 
 def main():
+    t0 = time.time()
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
     workdir = env("SIGNOFF_DIR")
@@ -179,6 +180,7 @@ def main():
         out[f"g{k}"] = g
     for name, value in out.items():
         print(f"{name} = {value:.6g}")
+    print(f"# model bench at {corner['name']}: {time.time() - t0:.0f} s", file=sys.stderr)
     return 0
 
 
