@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Papavol's test command (the README's `make test`, which CI runs): the RTL bench, then the sign-off run
+# Papavol's test command (the README's `make test`, which CI runs): the RTL bench, the model's tests, then the sign-off run
 # of each configuration. SIGNOFF OPEN (all that fails is on signoff/pending) passes this command; only
 # SIGNOFF PASS is signed off.
 set -u
@@ -19,6 +19,13 @@ if bash tests/rtl/run.sh > build/rtl/run.log 2>&1; then
 else
     cat build/rtl/run.log
     echo "FAIL rtl bench (did not build or run)"; failed=$((failed + 1))
+fi
+
+echo "== the model's own tests (tests/model/run.sh)"
+if bash tests/model/run.sh > build/model-tests.log 2>&1; then
+    tail -n 3 build/model-tests.log; echo "PASS model tests"; passed=$((passed + 1))
+else
+    cat build/model-tests.log; echo "FAIL model tests"; failed=$((failed + 1))
 fi
 
 echo "== signoff/pending"
