@@ -1,6 +1,10 @@
 Papavol loop: small steps of the differential and common-mode loops at every code and in mute (papavol_core)
 * Differential step (review R5): a differential current step into the amplifier inputs VIP and VIN, sized
-* per code so that the differential output moves by about 20 mV. Common-mode step (review R15): a current
+* per code so that the differential output moves by about 20 mV. In mute the inputs reach the outputs
+* through the SEL9 switches alone (0.6 to 2 kOhm), so the same current would also drive the outputs
+* directly, comparable to the loop's own response; there the bench draws the step current back out of the
+* output each input's switch reaches (bcop, bcon), so that the switch carries it as a series voltage step
+* in the unity-gain loop and the output shows the loop's response alone. Common-mode step (review R15): a current
 * step into the amplifier's VDD/2 reference node (xamp.vcmref, the reference of its common-mode loop),
 * which moves the reference by about 10 mV; at every code, in mute, and in mute with SHORT closed. Load:
 * 20 pF from each output to VSS and 10 kOhm || 20 pF between them; source VDD/2 through 100 Ohm per
@@ -33,6 +37,10 @@ vsc sc 0 0
 vcs cs 0 0
 binp 0 xdut.vip i = v(st)*v(sc)
 binn xdut.vin 0 i = v(st)*v(sc)
+* in mute only (vmu = 1): the switch currents leave at the outputs, none drives them
+vmu mu9 0 0
+bcop 0 outp i = v(st)*v(sc)*v(mu9)
+bcon outn 0 i = v(st)*v(sc)*v(mu9)
 bcm 0 xdut.xamp.vcmref i = v(st)*v(cs)
 icm 0 xdut.xamp.vcmref dc 0 ac 1
 
@@ -59,6 +67,7 @@ while k < 11
   alter vc0 dc = vh*const.b0[k]
   alter vmute dc = vh*const.mu[k]
   alter vshort dc = vh*const.sh[k]
+  alter vmu dc = const.mu[k]
   save outp outn xdut.xamp.vcmref
 * differential step (not with SHORT closed: the short holds the differential output)
   if k < 10
