@@ -6,8 +6,8 @@
 Reads build/signoff/papavol/ and build/signoff/papavol_amp/ (values.csv and report.json of the last
 `signoff run` of each configuration), the limits of signoff/papavol.limits.toml, signoff/papavol.toml
 and signoff/papavol_amp.limits.toml, the curve runs under --curves (`make datasheet` makes them with
-`signoff sim ... bode gm wake --corner tt`) and the model's long records (build/longfft/harmonics.csv,
-written by `make longfft`). Any of them missing stops the script: a datasheet is never written from
+`signoff sim ... bode gm wake --corner tt`) and the model's long records (doc/longfft.md, written by
+`make longfft`). Any of them missing stops the script: a datasheet is never written from
 part of its inputs.
 """
 import argparse
@@ -152,22 +152,27 @@ def plots(curves):
     ax.legend(fontsize=6)
     figs.append(("datasheet_wake.png", fig, "wake-up waveform: `signoff sim signoff/papavol.toml wake --corner tt`"))
 
-    # harmonics against code, from the model's long records
-    hcsv = ROOT / "build/longfft/harmonics.csv"
-    if not hcsv.is_file():
-        fail("build/longfft/harmonics.csv is missing: run `make longfft` first")
-    with hcsv.open() as fh:
-        hrows = [r for r in csv.DictReader(fh) if r["corner"] == "tt"]
-    if not hrows:
-        fail("build/longfft/harmonics.csv has no tt rows")
+    # harmonics against code, from the model's long records (doc/longfft.md, tt section)
+    lf = DOC / "longfft.md"
+    if not lf.is_file():
+        fail("doc/longfft.md is missing: run `make longfft` first")
+    sec = re.search(r"^## tt .*?(?=^## |\Z)", lf.read_text(), re.M | re.S)
+    if not sec:
+        fail("doc/longfft.md has no tt section")
+    table = [ln.strip().strip("|").split("|") for ln in sec.group(0).splitlines() if ln.startswith("|")]
+    head = [c.strip() for c in table[0]]
+    hcols = [i for i, c in enumerate(head) if re.fullmatch(r"H\d+, dB", c)]
+    rows_h = [[c.strip() for c in r] for r in table[2:]]
+    if not hcols or len(rows_h) != 9:
+        fail("doc/longfft.md: the tt table has no harmonic columns or not nine codes")
     fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
-    hcols = [c for c in hrows[0] if re.fullmatch(r"h\d+_dbc", c)]
-    for c in hcols:
-        ax.plot([r["code"] for r in hrows], [float(r[c]) for r in hrows], marker=".", label=c[:-4].upper())
-    ax.set(xlabel="code", ylabel="dBc", title="Harmonics at 1 kHz against code (model, tt)")
+    for i in hcols:
+        ax.plot([r[0] for r in rows_h], [float(r[i]) for r in rows_h], marker=".", label=head[i].split(",")[0])
+    ax.set(xlabel="code", ylabel="dB below the fundamental", title="Harmonics at 1 kHz against code (model, tt)")
+    ax.tick_params(axis="x", labelsize=7)
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=6, ncol=4)
-    figs.append(("datasheet_harmonics.png", fig, "harmonics against code: the model's long records (`make longfft`), tt"))
+    figs.append(("datasheet_harmonics.png", fig, "harmonics against code: the model's long records (doc/longfft.md, `make longfft`), tt"))
     return figs, plt
 
 
