@@ -513,3 +513,144 @@ Design failures met while drawing papavol_amp with `layout/papavol_amp.tcl`, eac
 - **Wake record shortened from 80 to 50 us** (benches/wake.sp): the limit is 40 us after the release at
   10 us, the settled value is read over the last 2 us; the same figure at tt (15.838 us,
   `signoff sim signoff/papavol.toml wake --corner tt`, 2026-12-23 11:40 UTC, against 15.838 us with 80 us).
+
+- **The amplifier's third round is not in this branch.** Helper branch wt-amp2 (at its commit 0a23bf6
+  and later, uncommitted at this writing) carries the previous round's schematic commits 508463f,
+  e48dbd5, 51a2013 and 8a29b2b and a drawn core that follows them (0c39534). Its loop runs at tt
+  (`signoff sim signoff/papavol.toml loop --corner tt`, 2026-12-23 around 12:30 UTC, in that branch):
+  on the schematic, stability 3.65% and cm_stability 1.90% with common-mode margins of 75 degrees;
+  on its extraction, 23.1% and 15.5% with margins of 60 degrees. The drawn core's parasitics cost the
+  common-mode loop about 15 degrees; that branch is working on them. Its circuit was not merged: none
+  of the other rows had been run on it at ss, ff or in mismatch. This branch keeps the drawn core of
+  commit 9436d50, whose misses stay on signoff/pending.
+- **Common-mode overshoot, the three attempts so far** (cm_stability, limit 8.8%): (1) the second cut's
+  repair of the first cut's 1 to 4 degrees (switch copies into the folding nodes, split folding source,
+  CMFB with headroom): 55 to 61 degrees and 9.3 to 19.7% overshoot over the codes on the extracted core
+  (CI run of commit 7d6dead); (2) bleeds into the switch mirrors (51a2013): the ss step in mute from
+  11.7 to 7.5% (scratch run, schematic); (3) the third round above: 1.9% on the schematic at tt, 15.5%
+  on its extraction. Best figure on the extracted core of this branch: 9.3% at tt, code 0000.
+- **The loop bench's mute step was ill-posed** (helper amp, 2026-12-23): in mute each amplifier input
+  reaches an output through its SEL9 switch alone (about 1 kOhm), so the differential step current also
+  drove the outputs directly, comparable to the loop's own response; the figure in mute (22.4% at tt in
+  CI) was partly the bench's. Fix: in mute the bench draws the same current back out of the output each
+  input's switch reaches, so the switch carries it as a series voltage step in the unity-gain loop.
+
+### Logic: R19, the benches, the OpenROAD flow, the routed netlist
+
+Papavol's logic (papavol_ctrl, papavol_tapdec): the reset code of review R19, the RTL benches, the
+kit's stock OpenROAD flow and the routed netlist that the transistor benches simulate. Each failure
+met: what failed, its cause, its fix, and the run that showed it.
+
+#### Failures met
+
+- **CODE unknown after reset** (review R19). `tests/rtl/tb_papavol_reset.sv` on the RTL of commit
+  7d6dead (Icarus, 2026-12-23): 24 output bits unknown over 6 resets, CODE = xxxx in each, MUTE, SHORT
+  and SEL known. Cause: the CODE register and its two samples had no reset. Fix: CODE, s1 and s2 reset
+  to the mute code 1001 with MUTE, asynchronously, on the same arst_n as the counter; 0 unknown bits
+  (`bash tests/rtl/run.sh`, same day). The samples reset too, so that the first comparison after a
+  wake-up compares known values on the transistors as well.
+- **The gated-clock check counted two stray edges at the first CLK edge** (`tests/rtl/run.sh`,
+  2026-12-23). Cause: the kit's latch model inside dlclkp starts from x, so GCLK goes 0 to x at the
+  first rising CLK edge of the simulation, before the bench drives anything; a bench fault, not the
+  design's. Fix: the check counts from the bench's first comparison.
+- **The flow stopped in the clock-tree step** (`make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk ...`,
+  2026-12-23): `couldn't read file ".../constraint.sdc   "`. Cause: a comment on the same line as a
+  make assignment leaves its spaces in the value. Fix: comments on their own lines in flow/config.mk.
+- **logic_spice refused the routed netlist**: `input X of clkload0 is not connected` (`make logic`,
+  2026-12-23). Cause: the clock tree's dummy loads (clkbuf cells with their outputs open) and the tie
+  cell's unused output; the script also looked up pin directions in the wrong place. Fix: an output
+  left open gets a net of its own; directions from the Liberty blackboxes that Yosys reads.
+- **A gate-level check of "PD sets the outputs at once" failed** (the logic bench on the routed netlists,
+  `tests/rtl/run.sh --gates`, 2026-12-23): the bench looked 1 ns after PD, and the routed path (port
+  buffer, NOR, buffer, flip-flop) takes longer in unit-delay models. Cause: the bench, not the design.
+  Fix: the bench looks 20 ns after PD, still long before the next clock edge.
+
+#### The flow as set up
+
+- ORFS at `$FLOW_HOME` (sky130hd), one run for each module (`scripts/flow.sh`, two side by side, one
+  core each), from emptied work folders under `build/flow/`; figures from the flow's own metrics
+  (`6_report.json`, `5_2_route.json`) by `scripts/flow_figures.py`.
+- Corners: slow `sky130_fd_sc_hd__ss_100C_1v60` and fast `sky130_fd_sc_hd__ff_n40C_1v95`, the kit's
+  bounding pair (the macro's own corners, 1.62 V at -40 C and 1.98 V at 85 C, lie inside them);
+  5% derate early and late on cells and nets; HOLD_SLACK_MARGIN 0.2 ns; timing repaired again after
+  the clock tree with the constraints re-read against the built tree (POST_CTS_TCL).
+- CLK timed at 100 ns (10 MHz), ten times the bench's 1 MHz, as margin; CLK's edge 1 ns (hold) to
+  10 ns (setup) at the pin, as the pin table allows. PD, BOK and VOCTL are asynchronous: a 10 ns bound
+  on their paths and no hold check. The outputs are budgeted against the clock's mean arrival
+  (`/opt/signoff/sdc.tcl`). papavol_tapdec, combinational, is timed against a virtual clock of the same
+  period (its inputs come from papavol_ctrl's registers).
+- The only electrical violations left are the two cells on the CLK pin's net (the root clock buffer and
+  the first of the tree's delay buffers), whose input sees the 10 ns edge against Liberty's 1.5 ns limit.
+  The transistor benches simulate that edge (wake_slow_clock).
+- The flow's `make lvs` is not run (it fails as installed on sky130hd).
+
+### The Python model
+
+The Python model (`model/papavol_model.py`), its command bench `model` (`model/model_bench.py`, block
+decks in `benches/model/`), `make model`, `make longfft` (`model/longfft.py`) and the planted fault
+`tests/faults/model_tap_transposed.patch`. Each failure met on the way: what failed, its cause, its fix,
+and the run that showed it. "Scratch" runs are plain ngspice on a copy of a block deck with the corner
+header and cells of a sign-off run and the kit's `.spiceinit` (ngbehavior=hsa), 2026-12-23.
+
+#### How the model is built
+
+- Feedback network (`model_string.sp`): papavol_string with papavol_tapsel, the selected tap's VX held at
+  VDD/2 by an ideal source (the amplifier's virtual ground), 1 V AC at IN in one copy and at OUT in the
+  other. The currents into VX are y_in and y_f of each code at 1 Hz (resistances) and 1 kHz (gains),
+  the tap switches' off conductance and the string's distributed capacitance included.
+- Amplifier (`model_amp.sp`): papavol_amp with papavol_bias, open loop above a 1e-9 Hz DC loop, loaded as
+  in the closed loop (the gains bench's load and each string from its output to the source). A0 and two
+  poles are fitted to A(f) from 1 Hz to 1 MHz (within 0.011 dB over 100 Hz to 20 kHz at every corner);
+  the operating point gives the input-referred offset, `.noise` the input-referred density.
+- Gain of code k: G = Zf/Zin * 1/(1 + 1/(A beta)), Zin with the gains bench's 100 Ohm source in series,
+  beta = Zin/(Zin + Zf). Offset: Vos_in * (1 + Rf/Rin). Noise: e_n * (1 + Rf/Rin) and each side's string,
+  4kT Rf (1 + Rf/Rin), integrated over 20 Hz to 20 kHz.
+- Distortion (`model_thd.sp`): papavol_amp closed at 0 dB by its strings (code 0000's taps wired to the
+  inputs), the THD bench's source and load, one period after 0.25 ms. Harmonic k of the record times
+  |1 + T(k f0)| is harmonic k of an output-referred curvature p(v) = b2 v^2 + ... + b7 v^7, solved
+  exactly (triangular in the Chebyshev weights). Other codes and levels: p's harmonics at that level,
+  divided by that code's |1 + T(k f0)|.
+- Reference (`benches/gains.sp` itself, run by the command on papavol_core): the step errors the gains
+  bench measures.
+
+#### Limits of the model
+
+- Mismatch: each deck draws its own mismatch, so in a mismatch sample the model's strings are not the
+  core's strings. The row model_agreement runs at nominal (it has no samples) and the bench is built
+  for that; under `--samples` the agreement figure compares two different draws.
+- Distortion phase: at 1 kHz the record's third harmonic, referred back through 1 + T(3 kHz), is not in
+  phase with the fundamental (about -69 degrees at tt), so a memoryless polynomial cannot hold the
+  phases. The model keeps the magnitudes (each sign from the in-phase part); THD needs no phase.
+- Cf (1.5 pF inside papavol_amp, across each Rf) and the amplifier's input capacitance are not in the
+  network's Zf and beta: at 1 kHz they move the gain by under 1e-4 dB.
+
+#### Failures and fixes
+
+- **String deck: `ac lin 2 1 1k` gave a scalar** (scratch, tt: "indexing a scalar (vxa#branch)" for
+  every code). Cause: ngspice made one point of a two-point linear sweep. Fix: two one-point `.ac` runs,
+  1 Hz and 1 kHz.
+- **String deck: the 1 Hz results vanished after the 1 kHz run** (scratch, tt: "&rin: no such
+  variable"). Cause: vectors made after an analysis live in its plot, and the next analysis changes
+  the current plot. Fix: each result printed before the next analysis.
+- **Figures with six digits** (scratch, tt: rin0 = 201343). Cause: `echo "$&x"` ignores `numdgt`. The
+  step error needs 1e-4 dB, which six digits barely give. Fix: the model's decks use `print` under
+  `set numdgt=10`; the parser reads both forms. The reference (the gains bench) keeps its six digits:
+  a resolution of 1e-4 dB on a 0.03 dB limit.
+- **Amplifier deck: `.noise` aborted** (scratch, tt: "no data saved for Noise analysis; analysis not
+  run"). Cause: a `save` line for four nodes left the noise analysis nothing to save. Fix: no `save` in
+  that deck (the amplifier alone is small).
+- **The reference failed in the command: "unknown subckt sky130_fd_sc_hd__nand2b_1"** (`signoff sim
+  signoff/papavol.toml model --corner tt --samples 0 --out build/sim-model`, 09:50 UTC). Cause: a
+  command bench gets only the listed cells in $SIGNOFF_NETLIST; for a deck bench, signoff adds the kit's
+  standard cells itself. Fix: the command copies the standard cells that the deck's logic uses (found
+  through its includes) from the kit's `sky130_fd_sc_hd.spice` into the run folder.
+- **Test inputs not committed** (`git add tests/cases/model_string_missing.log`: ignored). Cause: the
+  project ignores `*.log`. Fix: the garbled and incomplete deck outputs are `.txt`.
+- **Model THD 0.12 dB under the record at ss** (`signoff sim signoff/papavol.toml model --corner ss,ff
+  --samples 0 -j 2 --out build/sim-model-ssff`, 09:52 UTC: model -97.36 dB, record -97.24 dB; the
+  record's 7th harmonic -113.8 dB). Cause: a polynomial to v^5 has no 7th harmonic. Fix: to v^7: the
+  model's THD lies within 0.03 dB of the record at tt, ss and ff (refit of the same records).
+- **Long records at 2 Vpp out at every code were not physical.** At -24 dB that needs a 32 Vpp source,
+  far beyond the pins' range (VSS to VDD). Fix: `make longfft` uses the THD bench's source (2 Vpp
+  differential) at every code, so the output falls with the gain and the record's THD at low codes
+  lies in its noise floor, as a real long FFT shows; the model's closed-form THD stands beside it.
