@@ -146,16 +146,24 @@ leaves a binding row without margin; *low* costs margin or coverage.
    * - R19
      - CODE register without reset
      - medium
-     - CODE reset to the mute code
-     - locked row logic_reset
-     - not built: the next issue's work, listed on signoff/pending
+     - CODE and its two samples reset to the mute code 1001 with MUTE (asynchronous, on the counter's
+       reset)
+     - locked rows logic_reset and logic_bench (RTL, and the same benches on the routed netlists)
+     - met: reset_unknown_outputs 0 in 6 resets, rtl_failures 0 of 9324 checks; on the routed
+       netlists 0 unknown and 0 failures of 9323 (``signoff sim signoff/papavol.toml rtl flow --corner
+       tt``, 12:27 UTC); planted fault ctrl_two_sample_dropped
    * - R20
      - gated counter clock from an and2_0: the counter raced with a 2 ns CLK edge
      - high
      - the kit's clock-gate cell (sky130_fd_sc_hd__dlclkp_1) with a clkbuf_2 on each gated clock
-     - project row wake_slow_clock (CLK edges of about 9.3 ns at the pin); hold_slack (next issue)
-     - **missed at ss**: 70 us, not settled (15.2 ns edges); tt 10.8 us; ff not finished; pending (nominal run); the sequencer released SHORT and MUTE on count with 30 ns edges at tt
-       (design run ``wake --at rclk=1k --at cclk=3.2p``)
+     - project row wake_slow_clock (CLK edges of about 9.3 ns at the pin, 15 ns at ss); locked rows
+       setup_slack and hold_slack (the flow, CLK edges of 1 to 10 ns); the logic simulated as the flow
+       routed it (clock tree buffers between the pin and every flip-flop)
+     - flow: setup slack 9.20 ns, hold slack 0.191 ns, no route violations (same run as R19);
+       wake_slow_clock 15.84 us at tt on the routed logic; **open at ss**: the sequencer miscounts in
+       the macro's run with the bench's 20 ns largest step, while the routed logic alone with the same
+       CLK edge at ss counts correctly with a 0.5 ns largest step and miscounts with 5 or 20 ns (design
+       notes, third round); the row's run with a fine step takes too long for CI; pending
    * - case 1
      - output common mode after a wake-up with the source at a rail
      - medium

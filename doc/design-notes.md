@@ -514,6 +514,18 @@ Design failures met while drawing papavol_amp with `layout/papavol_amp.tcl`, eac
   10 us, the settled value is read over the last 2 us; the same figure at tt (15.838 us,
   `signoff sim signoff/papavol.toml wake --corner tt`, 2026-12-23 11:40 UTC, against 15.838 us with 80 us).
 
+- **The routed logic at ss with slow CLK edges: the sequencer never released SHORT** (`signoff sim
+  signoff/papavol.toml wake --corner ss`, 2026-12-23 12:20 UTC, routed netlist: wake_slow_clock gave
+  no value; the sharp-edge wake 16.18 us). The routed logic alone (papavol_ctrl from build/logic, CLK
+  through the pin cell and 1 kOhm, 1 pF, BOK from an ideal step, ss, -40 C, 1.62 V; scratch decks):
+  with a 5 ns largest time step the counter stepped at falling CLK edges too (0, 1, 2, 3, 0, 1, ...);
+  with 20 ns and .option trtol=1 it lost counts; with 20 ns and gear integration it stopped at 1; with a
+  0.5 ns largest step it counted 0 to 9 in order and released SHORT at the count of 8, as it must. Each
+  clock pin of the routed netlist sees a clkbuf_4's sharp edge; a lone toggle flip-flop behind two
+  clkbuf_4 counted correctly with a 0.2 ns step. Reading: the miscount comes from the simulation's time
+  step on the slow RC edge (no breakpoint there), not from the logic. Not fixed: the whole macro with a
+  0.5 ns step over 50 us would take far longer than CI allows; wake_slow_clock stays pending at ss.
+
 - **The amplifier's third round is not in this branch.** Helper branch wt-amp2 (at its commit 0a23bf6
   and later, uncommitted at this writing) carries the previous round's schematic commits 508463f,
   e48dbd5, 51a2013 and 8a29b2b and a drawn core that follows them (0c39534). Its loop runs at tt
