@@ -117,7 +117,11 @@ def main():
              f"densities (amplifier and strings), a seeded Gaussian draw (seed {SEED} + 100 x corner + code).",
              "- THD: harmonics 2..9 over the fundamental. THD+N: everything in 20 Hz to 20 kHz but the "
              "fundamental's bin. Noise: the same without the harmonics' bins. 'model' columns: the model's "
-             "closed forms, without a record.", ""]
+             "closed forms, without a record.",
+             "- The distortion polynomial is fitted at one level (code 0000, 2 Vpp out); under it the model's THD is "
+             "optimistic: at tt the transistors gave -102.5 dB at code 0001 and -106.4 dB at code 0010 with this "
+             "source, where the model says -104.0 and -109.4 dB (doc/notes-model.md). Where the record's THD lies "
+             "above the model's, it is the record's noise in the harmonics' bins.", ""]
     ok = True
     for i, folder in enumerate(a.folders):
         sec, good = corner_section(i, folder)

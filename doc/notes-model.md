@@ -68,3 +68,46 @@ header and cells of a sign-off run and the kit's `.spiceinit` (ngbehavior=hsa), 
   far beyond the pins' range (VSS to VDD). Fix: `make longfft` uses the THD bench's source (2 Vpp
   differential) at every code, so the output falls with the gain and the record's THD at low codes
   lies in its noise floor, as a real long FFT shows; the model's closed-form THD stands beside it.
+- **Model THD optimistic under the fit's level** (open). Transistors at tt with the THD bench's source:
+  code 0001 (1.42 Vpp out) -102.51 dB and code 0010 (1.00 Vpp out) -106.36 dB (`signoff sim
+  signoff/papavol.toml thd --corner tt --samples 0 --at c0=1`, and `--at c1=1`, 12:35 UTC); the model
+  says -104.00 and -109.40 dB. A scratch run of `model_thd.sp` at code 0000 with 1.42 Vpp out gave
+  -101.22 dB against the model's -102.64, while code 0001 at the same level gave -102.51: the loop-gain
+  scaling between codes (1.3 dB measured, 1.37 dB in the model) holds, and the level dependence does
+  not. Cause: the third harmonic falls by only 1.55 dB for 3 dB less level (a cubic term gives 3 dB),
+  a behaviour of the class-AB output stage that a power series fitted at one level cannot follow.
+  Tried: a least-squares fit at two levels (orders 5, 7 and 9, relative weights), and an exact fit of
+  harmonics 2 to 5 (or 2 to 7) at both levels with orders 9 and 13: each missed the 2 Vpp THD by 0.3 to
+  4 dB or raised the unfitted 7th and 9th harmonics; none was taken. The model keeps the one-level fit,
+  exact at the specification's level (within 0.03 dB of the record at every corner), and
+  doc/longfft.md says that under it the model's THD is optimistic. It does not touch THD+N there: the
+  noise is 15 to 25 dB larger.
+
+## Checks against the transistor benches
+
+Model (the model bench in `make longfft`, `signoff sim signoff/papavol.toml model --corner tt,ss,ff
+--samples 0 -j 2 --out build/sim/longfft`, 12:45 UTC) against the benches' own runs:
+
+| corner | model step error / gains bench, dB | model THD / thd bench, dB | model noise / noise bench, uVrms |
+|---|---|---|---|
+| tt | 0.02552 / 0.0255 | -99.57 / -99.57 (09:41 UTC) | 26.25 / 26.23 |
+| ss | 0.02554 / 0.0255 | -97.26 / -97.23 | 24.30 / 24.48 |
+| ff | 0.02562 / 0.0255 | -88.78 / -88.80 | 27.64 / 27.61 |
+
+The gains bench's figure is the reference run inside the model bench; thd at ss and ff: `signoff sim
+signoff/papavol.toml thd --corner ss,ff --samples 0 -j 2 --out build/sim-thd` (12:27 UTC); noise:
+`signoff sim signoff/papavol.toml noise --corner tt,ss,ff --samples 0 -j 1 --out build/sim-noise`
+(12:11 UTC). Offset is not compared: at nominal both are zero (model 1e-8 mV, offset bench 8e-8 mV at
+tt); the model's offset means something only in a mismatch sample, which the model does not follow.
+
+## The planted fault
+
+`tests/faults/model_tap_transposed.patch` moves code 0100's tap from node 134 to node 143. On a copy
+of the project with the patch and `make netlist`, model.step_err_max_db is 0.69996 dB at tt
+(`signoff sim signoff/papavol.toml model --corner tt --samples 0 --out build/sim-fault`, 09:58 UTC) and
+0.69995 / 0.69995 / 0.70011 dB at tt / ss / ff in signoff's own fault run of a scratch configuration
+holding the proposed row model_step_error and the [[fault]] (`signoff run signoff/papavol.toml --only
+faults -j 2`, 10:00 UTC): "fail model_step_error: 0.700105 dB (at most 0.1) at ff; 3 values ... 3
+outside". model.step_agree_db stays at 5e-5 to 1.2e-4 dB, since the reference sees the same string.
+That run's clean half ran every row of the configuration with its mismatch samples and stopped at
+signoff's 60-minute time-out, so the fault check as a whole reported an error there.
