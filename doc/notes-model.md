@@ -86,7 +86,7 @@ header and cells of a sign-off run and the kit's `.spiceinit` (ngbehavior=hsa), 
 ## Checks against the transistor benches
 
 Model (the model bench in `make longfft`, `signoff sim signoff/papavol.toml model --corner tt,ss,ff
---samples 0 -j 2 --out build/sim/longfft`, 12:45 UTC) against the benches' own runs:
+--samples 0 -j 2 --out build/sim/longfft`, 12:50 UTC, the run of doc/longfft.md; a run at 12:45 gave the same figures) against the benches' own runs:
 
 | corner | model step error / gains bench, dB | model THD / thd bench, dB | model noise / noise bench, uVrms |
 |---|---|---|---|
