@@ -681,7 +681,7 @@ header and cells of a sign-off run and the kit's `.spiceinit` (ngbehavior=hsa), 
   doc/longfft.md says that under it the model's THD is optimistic. It does not touch THD+N there: the
   noise is 15 to 25 dB larger.
 
-## Checks against the transistor benches
+#### Checks against the transistor benches
 
 Model (the model bench in `make longfft`, `signoff sim signoff/papavol.toml model --corner tt,ss,ff
 --samples 0 -j 2 --out build/sim/longfft`, 12:45 UTC) against the benches' own runs:
@@ -698,7 +698,7 @@ signoff/papavol.toml thd --corner ss,ff --samples 0 -j 2 --out build/sim-thd` (1
 (12:11 UTC). Offset is not compared: at nominal both are zero (model 1e-8 mV, offset bench 8e-8 mV at
 tt); the model's offset means something only in a mismatch sample, which the model does not follow.
 
-## The planted fault
+#### The planted fault
 
 `tests/faults/model_tap_transposed.patch` moves code 0100's tap from node 134 to node 143. On a copy
 of the project with the patch and `make netlist`, model.step_err_max_db is 0.69996 dB at tt
