@@ -2,9 +2,12 @@
 #   make gains CORNER=ss TEMP=-40     gain and step-error table of every code
 #   make wake CORNER=ff               power-down release to settled output: time and output step
 #   make thd CODE=0000 CORNER=tt      1 kHz transient, harmonics 2..9
-#   make offset|gm|iq|ipd|noise|loop|walk|startup [SAMPLES=30] [SEED=n]  the other benches
+#   make offset|gm|iq|ipd|noise|loop|walk|startup|mute [SAMPLES=30] [SEED=n]  the other benches
 #   make cases                        the review's cases; make signoff: the sign-off run
 #   make flow                         the logic through the kit's OpenROAD flow: slack, route violations
+#   make model CORNER=ss              the Python model fitted at one corner, and its table
+#   make longfft                      long records through the model: doc/longfft.md
+#   make datasheet                    doc/datasheet.md and its plots (after make signoff and make longfft)
 #   make test                         the test command of the README (what CI runs)
 CORNER ?= tt
 TEMP ?=
@@ -21,7 +24,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LOGICNETS := $(LOGIC:%=build/logic/%.spice)
 SIM = signoff sim signoff/papavol.toml --corner $(CORNER) --samples $(SAMPLES) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) $(if $(SEED),--seed $(SEED))
 
-.PHONY: all netlist logic flow gains offset gm thd wake iq ipd noise loop walk startup cases signoff test \
+.PHONY: all netlist logic flow gains offset gm thd wake iq ipd noise loop walk startup mute cases signoff test \
         layout model longfft datasheet clean
 all: netlist logic
 
@@ -39,7 +42,7 @@ logic: $(LOGICNETS)
 build/logic/%.spice: build/flow/flow.stamp scripts/logic_spice.py scripts/flow_netlist.tcl
 	$(PYTHON) scripts/logic_spice.py $*
 
-gains offset gm wake iq ipd noise loop walk startup: netlist logic
+gains offset gm wake iq ipd noise loop walk startup mute: netlist logic
 	$(SIM) --out build/sim/$@ $@
 
 thd: netlist logic

@@ -8,10 +8,11 @@ programmable-gain amplifier: each side is one 400 kOhm string of 668 unit res_hi
 the source to the opposite output, and tap switches that carry no signal current connect the selected
 tap to the amplifier input.
 
-This is the second cut: the amplifier repaired (common-mode loop, rail common mode, supply
-supervision, the sequencer's clock) and drawn by a short Magic Tcl script; every row of sign-off runs
-on its extraction, and the other cells are schematics with estimated wire loads. The Python model, the
-logic's OpenROAD flow, the long records and the datasheet are the next issue's work.
+This is the third cut. Its views: xschem schematics of the leaf cells with SPICE above them, the
+amplifier drawn by a short Magic Tcl script (every sign-off row runs on its extraction), the logic
+through the kit's stock OpenROAD flow (the transistor benches simulate its routed netlist), a Python
+model fitted from the block benches, long records through that model, and a datasheet:
+[doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -37,11 +38,16 @@ logic's OpenROAD flow, the long records and the datasheet are the next issue's w
 | papavol_amp | complementary constant-gm input (4x current switches whose currents are copied into the folding nodes), folded cascode with a split folding source, class-AB output with floating current sources, CMFB with its VDD/2 reference, Cf, SHORT switch, PD. Drawn: 250.7 x 266.1 um | `xschem/papavol_amp.sch`, `layout/papavol_amp.tcl` |
 | papavol_bias | beta multiplier on res_high_po, start-up latch re-armed by a supply dip, headroom supervision (a replica of the input stack and a floor), BOK, power-down | `xschem/papavol_bias.sch` |
 | papavol_tapdec | one-hot tap decoder, combinational | `rtl/papavol_tapdec.sv` |
-| papavol_ctrl | wake-up sequencer (reset while PD or not BOK; SHORT, then MUTE released) and two-sample VOCTL register, on clocks gated by the kit's clock-gate cell | `rtl/papavol_ctrl.sv` |
+| papavol_ctrl | wake-up sequencer (reset while PD or not BOK; SHORT, then MUTE released) and two-sample VOCTL register (reset to the mute code), on clocks gated by the kit's clock-gate cell | `rtl/papavol_ctrl.sv`, routed by `make flow` |
 | papavol_core, papavol | the levels above, hand-written SPICE | `spice/` |
 
-The logic is synthesised by Yosys (`read_slang`) to sky130_fd_sc_hd and written as SPICE of the kit's
-cells (`scripts/logic_spice.py`), so every bench that holds logic simulates its transistors. Ports and
+The logic runs through the kit's stock OpenROAD flow (`make flow`: sky130hd, slow and fast corners,
+5% derate, routed) and its routed netlist, clock tree and hold repair included, is written as SPICE of
+the kit's cells (`scripts/logic_spice.py`), so every bench that holds logic simulates the logic as it
+would be built. The Python model (`model/papavol_model.py`) gives each code's gain from the string's
+tap impedances and the amplifier's fitted loop gain, the offset, the noise from `.noise` densities and
+a distortion polynomial fitted to the transistors' record; its command bench `model` fits it at each
+corner and compares it with the transistors. Ports and
 bias currents between the blocks: `doc/interfaces.md`. The drawn amplifier:
 
 ![papavol_amp layout](doc/papavol_amp_layout.png)
@@ -87,22 +93,26 @@ The supply cases of R9 and R17 (1 ms ramp, dip) run outside CI; their figures ar
 ## Use
 
 Tools: `signoff` (the project's sign-off command), ngspice, xschem, Yosys with `read_slang`, Icarus
-Verilog, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT` (sky130A). Only `SIGNOFF PASS`,
-the last line of `signoff run`, is signed off; `SIGNOFF OPEN` means that everything that fails is on
-`signoff/pending`.
+Verilog, OpenROAD with the kit's stock flow (ORFS at `$FLOW_HOME`), Magic, Netgen, KLayout, Python 3
+with numpy (matplotlib for the datasheet's plots) and the SKY130 kit under `$PDK_ROOT` (sky130A). Only
+`SIGNOFF PASS`, the last line of `signoff run`, is signed off; `SIGNOFF OPEN` means that everything that
+fails is on `signoff/pending`.
 
 On a fresh machine:
 
     make gains            # the main job at tt: the gain and step-error table of every code
-    make test             # the test command (CI runs it): RTL bench, then signoff run of both configurations
+    make test             # the test command (CI runs it): RTL bench, the model's tests, signoff run of both configurations
 
 Other targets: `make gains CORNER=ss TEMP=-40`, `make wake CORNER=ff`, `make thd CODE=0000 CORNER=tt`,
-`make offset|gm|iq|ipd|noise|loop|walk|startup [CORNER=..] [SAMPLES=30] [SEED=n]`, `make cases` (the
-review's cases), `make layout` (Magic draws papavol_amp, then DRC, LVS and extraction through
-signoff), `make signoff`. Each runs its bench through `signoff sim` with the corner given. `make model`,
-`make longfft` and `make datasheet` stop with a plain message until the next issue builds them.
-Benches are plain ngspice decks in `benches/` and `tests/cases/`; `tests/cases/design_runs.toml` holds
-the runs kept out of CI (the crossings of the ranges, the supply cases, the block benches).
+`make offset|gm|iq|ipd|noise|loop|walk|startup|mute [CORNER=..] [SAMPLES=30] [SEED=n]`, `make cases`
+(the review's cases), `make layout` (Magic draws papavol_amp, then DRC, LVS and extraction through
+signoff), `make flow` (the logic through OpenROAD), `make model CORNER=ss` (fits the model from the
+block benches of one corner and prints its table), `make longfft` (long records through the model at
+tt, ss and ff: doc/longfft.md), `make datasheet` (doc/datasheet.md and its plots, from the last
+`make signoff` run and the long records), `make signoff`. Each runs its benches through `signoff sim`
+with the corner given. Benches are plain ngspice decks in `benches/` and `tests/cases/`;
+`tests/cases/design_runs.toml` holds the runs kept out of CI (the crossings of the ranges, the supply
+cases, the block benches, the datasheet's curves).
 
 ## Records
 
