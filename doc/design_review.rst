@@ -34,7 +34,7 @@ leaves a binding row without margin; *low* costs margin or coverage.
      - 4x current-switch hand-over bump
      - medium
      - the bump budgeted; degeneration at gm·Rs 0.3 or less
-     - locked row gm_flatness at every corner; the datasheet's gm plot (next issue)
+     - locked row gm_flatness at every corner; the datasheet's gm plot (``make datasheet``)
      - gm flatness 15.2 / 15.8 / 14.9 % at tt / ss / ff (nominal run, extracted); the plot is pending with the datasheet
    * - R3
      - class-AB output stack at ss; output PMOS leakage in PD
@@ -59,8 +59,10 @@ leaves a binding row without margin; *low* costs margin or coverage.
      - loop gain at 3 kHz too low at ss
      - medium
      - THD target -90 dB at ss; GBW at least 3 MHz at ss
-     - row thd; the longfft harmonic table (next issue)
-     - THD -99.6 / -97.2 / -88.8 dB at tt / ss / ff (nominal run); longfft pending
+     - row thd; the longfft harmonic table (``make longfft``, doc/longfft.md)
+     - THD -99.6 / -97.2 / -88.8 dB at tt / ss / ff (nominal run); the model's THD at 0 dB -99.57 /
+       -97.26 / -88.78 dB and the harmonic table of every code in doc/longfft.md (`make longfft`, 12:42 UTC here and 12:50 UTC for the committed file;
+       the model's THD is 1.5 to 3 dB optimistic below the fitted level, see the design notes)
    * - R7
      - summing stage starved at an extreme source common mode
      - medium

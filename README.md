@@ -54,16 +54,19 @@ bias currents between the blocks: `doc/interfaces.md`. The drawn amplifier:
 
 ## Results
 
-Figures of this session's runs on commit d170b1d (2026-12-23), the amplifier extracted from its
-layout (capacitance), the other cells schematic with wire-load estimates. "Nominal run" is `signoff
-sim signoff/papavol.toml BENCHES --corner tt,ss,ff --samples 0` started 07:00 UTC; "layout run" is
-`signoff run signoff/papavol_amp.toml` of 05:41 UTC (same amplifier). The mismatch rows' samples were
-run only where the table says; the full `signoff run` with every sample is CI's, whose figures this
-table does not hold. Nothing here is signed off.
+Figures of the runs named in each line, all on 2026-12-23, the amplifier extracted from its layout
+(capacitance; the drawn core of commit 9436d50), the other cells schematic with wire-load estimates.
+"Nominal run" is `signoff sim signoff/papavol.toml BENCHES --corner tt,ss,ff --samples 0` started
+07:00 UTC (commit d170b1d, the logic then synthesised, not routed); "layout run" is `signoff run
+signoff/papavol_amp.toml` of 05:41 UTC (same amplifier); "longfft run" is `make longfft` of 12:42 UTC
+(the model bench at tt, ss and ff); "logic run" is `signoff sim signoff/papavol.toml rtl flow --corner
+tt` of 12:27 UTC; "clean-clone run" is `.ci/run` on a clean clone of this branch at 12:53 UTC, stopped
+after 35 minutes (gains at tt in its 30 samples). The complete `signoff run` with every sample is CI's,
+whose figures this table does not hold. Nothing here is signed off.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| step error (binding) | at most 0.1 dB | 0.0350 worst of 30 samples (a CI run stopped part-way, 06:31 UTC) | not run with samples | not run with samples | met where run |
+| step error (binding) | at most 0.1 dB | 0.0350 worst of 30 samples (clean-clone run) | 0.0299 worst of the 5 samples run (clean-clone run) | not run with samples | met where run |
 | offset at 0 dB (binding) | at most 10 mV | not run this session with samples | 7.20 worst of 30 samples | 7.54 worst of 30 samples | met at ss and ff (`signoff sim signoff/papavol.toml offset --corner ss,ff --samples 30`, 07:20 UTC) |
 | gm flatness, extracted core (binding) | at most 20% | 15.2 | 15.8 | 14.9 | met (nominal run; layout run agrees) |
 | THD, 1 kHz, 0 dB, 2 Vpp (binding) | at most -80 dB | -99.6 | -97.2 | -88.8 | met (nominal run) |
@@ -74,14 +77,18 @@ table does not hold. Nothing here is signed off.
 | stability, differential (binding) | at most 8.8% | 3.68 (codes 0000..0110) | 0.85 (codes 0000..0100) | 5.07 (codes 0000..0110) | met where read (nominal run, read from its logs before it ended) |
 | common-mode stability (binding) | at most 8.8% | 12.5 (codes 0000..0110) | 14.8 (codes 0000..0100) | 13.1 (codes 0000..0110) | **missed** (nominal run, read from its logs), pending |
 | start-up of the bias (binding) | at most 40 us | 1.77 | 2.33 | 1.56 | met (nominal run) |
-| model agreement, logic reset, setup, hold, route | | | | | not built (next issue), pending |
+| model agreement (binding) | at most 0.03 dB | 0.000054 | 0.000087 | 0.000116 | met (longfft run) |
+| model's own step error (project) | at most 0.1 dB | 0.0255 | 0.0255 | 0.0256 | met (longfft run) |
+| logic bench, reset test (binding) | 0 failures, 0 unknown | 0 of 9324, 0 in 6 resets | | | met (logic run; the same on the routed netlists) |
+| setup / hold slack, route violations (binding) | at least 0 / at least 0 / 0 | 9.20 ns / 0.191 ns / 0 | | | met (logic run: the flow's slow and fast corners) |
+| mute attenuation at 1 kHz / DC, every mute code (project) | at least 90 / 90 dB | 119.5 / 86.6 | | | **missed at DC** (`signoff sim signoff/papavol.toml mute --corner tt`, 10:05 UTC), pending |
 | noise (stretch) | at most 25 uVrms | 26.2 | 24.5 | 27.6 | missed at tt and ff, pending |
 | wake step (stretch) | at most 5 mV | 76.4 | 80.3 | 35.5 | missed, pending |
 | R4 switch on-resistance (project) | at most 10 kOhm | 1.58 | 4.88 | 1.13 | met (nominal run) |
 | R7 0 dB gain change at 0.1/0.9 VDD source CM (project) | at most 0.01 dB | 0.0046 | 0.0052 | 0.0154 | missed at ff, pending |
 | R14 output CM after wake-up, source at VSS / VDD (project) | at most 20 mV | 27.1 / 7.4 | 35.2 / 33.5 | not finished | **missed** (nominal run), pending |
 | R8 output in power-down (project) | at most 5 mV | 0.137 | 0.517 | 0.101 | met (nominal run) |
-| R20 wake time with slow CLK edges, 1 kOhm and 1 pF (project) | at most 40 us | 10.8 (9.3 ns edges) | 70, not settled (15.2 ns edges) | not finished | **missed at ss** (nominal run), pending |
+| R20 wake time with slow CLK edges, 1 kOhm and 1 pF (project) | at most 40 us | 15.84 (routed logic, 9.3 ns edges) | no value: SHORT never released (routed logic, 15 ns edges; a time-step artifact, see the design notes) | not run | **open at ss** (`signoff sim ... wake --corner tt`, 10:08 UTC, and `--corner ss`, 12:20 UTC), pending |
 | R13 wake time in 10 mismatch samples (project) | at most 40 us | not run this session | | | CI's run |
 | R16 pair gm/Id at VDD/2, n / p (review) | at most 12 /V | 11.6 / 20.1 | 14.2 / 21.6 | 10.3 / 17.8 | missed, pending (`amp_op --schematic`, 06:15 UTC) |
 
