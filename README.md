@@ -81,7 +81,7 @@ whose figures this table does not hold. Nothing here is signed off.
 | model's own step error (project) | at most 0.1 dB | 0.0255 | 0.0255 | 0.0256 | met (longfft run) |
 | logic bench, reset test (binding) | 0 failures, 0 unknown | 0 of 9324, 0 in 6 resets | | | met (logic run; the same on the routed netlists) |
 | setup / hold slack, route violations (binding) | at least 0 / at least 0 / 0 | 9.20 ns / 0.191 ns / 0 | | | met (logic run: the flow's slow and fast corners) |
-| mute attenuation at 1 kHz / DC, every mute code (project) | at least 90 / 90 dB | 119.5 / 86.6 | | | **missed at DC** (`signoff sim signoff/papavol.toml mute --corner tt`, 10:05 UTC), pending |
+| mute attenuation at 1 kHz / DC, every mute code (project) | at least 90 / 90 dB | 119.5 / 86.5 | 119.1 / 85.6 | 109.4 / 83.3 | **missed at DC** (`signoff sim signoff/papavol.toml mute --corner tt,ss,ff`, 13:30 UTC), pending |
 | noise (stretch) | at most 25 uVrms | 26.2 | 24.5 | 27.6 | missed at tt and ff, pending |
 | wake step (stretch) | at most 5 mV | 76.4 | 80.3 | 35.5 | missed, pending |
 | R4 switch on-resistance (project) | at most 10 kOhm | 1.58 | 4.88 | 1.13 | met (nominal run) |
