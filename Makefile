@@ -82,7 +82,7 @@ longfft: netlist logic $(GDS)
 	  build/sim/longfft/spec/model/tt build/sim/longfft/spec/model/ss build/sim/longfft/spec/model/ff
 # the datasheet: the curve runs, then doc/datasheet.md and its plots from the last sign-off runs
 # (make signoff) and the long records (make longfft); matplotlib is needed for the plots
-datasheet: netlist logic layout
+datasheet: netlist logic $(GDS)
 	signoff sim tests/cases/design_runs.toml bode gm wake --corner tt,ss,ff --samples 0 --out build/datasheet
 	$(PYTHON) scripts/datasheet.py --curves build/datasheet
 
