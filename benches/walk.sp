@@ -39,7 +39,8 @@ cln outn 0 20p
 .control
 set num_threads=1
 save outp outn xdut.mute
-tran 20n 208u 0 20n
+* largest step 100 ns: the clock's edges set the step where the logic moves; the figures are 2 us averages
+tran 20n 208u 0 100n
 let vd = v(outp) - v(outn)
 let vh = @vdd[dc]
 meas tran tmute when v(xdut.mute) = 0.9 fall=last

@@ -5,7 +5,7 @@ Papavol case: wake-up with the source at VSS and at VDD (papavol; design review,
 * MUTE the output common mode must be back at VDD/2: if the common-mode feedback cannot out-pull the
 * input stage's extra current near a rail, the outputs stay latched there.
 * The sources drive the inputs through 100 Ohm per side (rsp, rsn in each copy).
-* Figures: ocm_err_vss_mv and ocm_err_vdd_mv, |output common mode - VDD/2| at 78 to 80 us, in mV;
+* Figures: ocm_err_vss_mv and ocm_err_vdd_mv, |output common mode - VDD/2| at 48 to 50 us, in mV;
 * vd_vss_mv and vd_vdd_mv, the differential output there.
 .include ../../spice/papavol.spice
 
@@ -30,18 +30,18 @@ clb outpb outnb 20p
 .control
 set num_threads=1
 save outpa outna outpb outnb xa.mute xb.mute
-tran 20n 80u 0 20n
+tran 20n 50u 0 100n
 let vh = @vdd[dc]
 let cmav = v(outpa) + v(outna)
 let cmbv = v(outpb) + v(outnb)
 let vdav = v(outpa) - v(outna)
 let vdbv = v(outpb) - v(outnb)
-meas tran cma avg cmav from=78u to=80u
-meas tran cmb avg cmbv from=78u to=80u
-meas tran vda avg vdav from=78u to=80u
-meas tran vdb avg vdbv from=78u to=80u
-meas tran ma avg v(xa.mute) from=78u to=80u
-meas tran mb avg v(xb.mute) from=78u to=80u
+meas tran cma avg cmav from=48u to=50u
+meas tran cmb avg cmbv from=48u to=50u
+meas tran vda avg vdav from=48u to=50u
+meas tran vdb avg vdbv from=48u to=50u
+meas tran ma avg v(xa.mute) from=48u to=50u
+meas tran mb avg v(xb.mute) from=48u to=50u
 if (ma < vh/2) & (mb < vh/2)
   let ocm_err_vss_mv = 1000*abs(cma/2 - vh/2)
   let ocm_err_vdd_mv = 1000*abs(cmb/2 - vh/2)
@@ -52,7 +52,7 @@ if (ma < vh/2) & (mb < vh/2)
   echo "vd_vss_mv = $&vd_vss_mv"
   echo "vd_vdd_mv = $&vd_vdd_mv"
 else
-  echo "wake_source_rails: MUTE not released by 78 us, no figure"
+  echo "wake_source_rails: MUTE not released by 48 us, no figure"
 end
 .endc
 .end
