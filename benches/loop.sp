@@ -46,8 +46,8 @@ icm 0 xdut.xamp.vcmref dc 0 ac 1
 
 .control
 set num_threads=1
-* operating points straight by ngspice's transient method (as in the gains bench); steps of at most 20 ns:
-* the loops' responses peak after 0.3 us or more, and the 2 ns edge of the step sets its own time points
+* operating points straight by ngspice's transient method (as in the gains bench). Steps of at most 5 ns:
+* in mute at tt the differential overshoot reads 5.35% with 2 ns steps, 5.64% with 5 ns, 9.12% with 20 ns
 optran 0 0 0 1u 20u 0
 let vh = @vdd[dc]
 * codes 0000..1000, mute, mute with SHORT closed
@@ -76,7 +76,7 @@ while k < 11
   if k < 10
     alter vsc dc = 10m/(const.rf[k] + 3k)
     alter vcs dc = 0
-    tran 2n 10u 1u 20n
+    tran 2n 10u 1u 5n
     let vd = v(outp) - v(outn)
     meas tran v0 avg vd from=1.5u to=2u
     meas tran v1 avg vd from=9.5u to=10u
@@ -90,7 +90,7 @@ while k < 11
 * common-mode step: 40 nA into the reference node
   alter vsc dc = 0
   alter vcs dc = 40n
-  tran 2n 10u 1u 20n
+  tran 2n 10u 1u 5n
   let vc = (v(outp) + v(outn))/2
   meas tran c0 avg vc from=1.5u to=2u
   meas tran c1 avg vc from=9.5u to=10u
