@@ -25,10 +25,10 @@ xdut inp inn outp outn vdd vss pd c3 c2 c1 c0 mute short bok papavol_core
 
 .control
 set num_threads=1
-* Each code's operating point straight by ngspice's transient method (1 us steps for 20 us, no direct
-* Newton, gmin or source stepping first): on this circuit those fail at most codes and cost more than the
-* transient that ends each time; the gains agree with theirs within 5e-5 dB (2026-12-23, tt).
-optran 0 0 0 1u 20u 0
+* Each code's operating point straight by ngspice's transient method, with its own default steps (100 ns
+* for 10 us): direct Newton, gmin and source stepping fail at most codes here and cost more than the
+* transient that then ends each search. Same gains within 1e-4 dB in a third of the time (ss sample 6).
+optran 0 0 0 100n 10u 0
 let vh = @vdd[dc]
 compose b3 values 0 0 0 0 0 0 0 0 1
 compose b2 values 0 0 0 0 1 1 1 1 0
