@@ -25,10 +25,6 @@ xdut inp inn outp outn vdd vss pd c3 c2 c1 c0 mute short bok papavol_core
 
 .control
 set num_threads=1
-* Each code's operating point straight by ngspice's transient method, with its own default steps (100 ns
-* for 10 us): direct Newton, gmin and source stepping fail at most codes here and cost more than the
-* transient that then ends each search. Same gains within 1e-4 dB in a third of the time (ss sample 6).
-optran 0 0 0 100n 10u 0
 let vh = @vdd[dc]
 compose b3 values 0 0 0 0 0 0 0 0 1
 compose b2 values 0 0 0 0 1 1 1 1 0

@@ -46,9 +46,8 @@ icm 0 xdut.xamp.vcmref dc 0 ac 1
 
 .control
 set num_threads=1
-* operating points straight by ngspice's transient method, as in the gains bench. Steps of at most 5 ns:
-* in mute at tt the differential overshoot reads 5.35% with 2 ns steps, 5.64% with 5 ns, 9.12% with 20 ns
-optran 0 0 0 100n 10u 0
+* steps of at most 5 ns: in mute at tt the differential overshoot reads 5.35% with 2 ns steps, 5.64%
+* with 5 ns, 9.12% with 20 ns
 let vh = @vdd[dc]
 * codes 0000..1000, mute, mute with SHORT closed
 compose b3 values 0 0 0 0 0 0 0 0 1 0 0
