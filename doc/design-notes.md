@@ -709,3 +709,50 @@ faults -j 2`, 10:00 UTC): "fail model_step_error: 0.700105 dB (at most 0.1) at f
 outside". model.step_agree_db stays at 5e-5 to 1.2e-4 dB, since the reference sees the same string.
 That run's clean half ran every row of the configuration with its mismatch samples and stopped at
 signoff's 60-minute time-out, so the fault check as a whole reported an error there.
+
+## Fourth round (2026-12-23, evening): CI's time-outs, the mirror bleeds, faster benches
+
+- **CI of commit 355b131 failed on time, not on a figure.** A sign-off run on a clean clone (`signoff run
+  signoff/papavol.toml`, 16:42 to 18:20 UTC, 5586 s in spec) reproduced it: function (walk at ss),
+  stability and cm_stability (loop at tt, ss, ff) and wake_cm_source_vss/vdd (wake_source_rails at ss)
+  gave no value, "ngspice had not finished after 30 minutes". Cause: eight runs at once on eight cores,
+  and decks whose cost was never measured under that load: the loop bench ran 21 transients of 10 us
+  with a 2 ns largest step at each corner, walk 208 us of the whole macro with a 20 ns step,
+  wake_source_rails two macros for 80 us. The whole macro holds about 1,900 transistors (1,062 of them
+  in the routed logic) and 7,400 R and C; one Newton iteration costs about 11 ms. In that run the gains
+  bench (90 mismatch runs, ten operating points each) alone took 37 minutes: at most codes direct
+  Newton, gmin stepping and source stepping all failed before ngspice's transient method found the
+  point (2,500 iterations and more each).
+- **Fixes, each measured** (scratch copies of that run's decks, tt unless named):
+  KLU as the linear solver for every simulation (`[spice] options`): walk's first 30 us 136 s against
+  203 s with Sparse 1.3, the same 2,615 time points; the gains identical. Tried and not kept: each
+  operating point straight by ngspice's transient method (`optran 0 0 0 ...`, skipping direct Newton,
+  gmin and source stepping). With 1 us steps for 20 us: 61 s against 141 s at tt, but in the sign-off
+  run of 18:34 UTC ss mismatch samples stalled at one code (sample 6 at code 0100, over 6 minutes). With ngspice's own steps (100 ns
+  for 10 us): ss sample 6 alone 33 s against 97 s, the gains within 1e-4 dB, yet in the next sign-off
+  run (19:00 UTC) seven of the 30 ss samples stalled for over 8 minutes at one code, where ngspice's own
+  sequence (gmin stepping first) finds the point. The gains and loop benches keep that sequence. The loop
+  bench's largest step from 2 to 5 ns: in mute at tt the differential overshoot reads 5.35% with 2 ns,
+  5.64% with 5 ns and 9.12% with 20 ns, so 20 ns was not kept; the common-mode overshoot reads 15.20,
+  15.21 and 15.38%. walk and wake_source_rails with a 100 ns largest step (their figures are 2 us
+  averages; the clock's edges set the step where the logic moves); wake_source_rails reads its settled
+  common mode at 48 to 50 us of a 50 us record (MUTE falls near 26 us). walk, loop and
+  wake_source_rails may take 20 minutes a run.
+- **Switch-current mirror nodes outside the rails.** In a scratch operating point of the gains deck on
+  the schematic (tt, code 0000, transient method) the diode nodes of the p-side switch mirror sat at
+  NSW -0.28 V and PCP 2.26 V, outside VSS and VDD, with 0.15 nA in XMSWP; by gmin stepping the same
+  circuit found other values, and the n tail XMNT carried 12.6 uA in one point and 11.5 uA in the other.
+  On the extraction the transient method left PSW at 2.01 V and NCN at -0.23 V. Cause: when a current
+  switch is off (at VDD/2 both are nearly off) its mirror diode carries only junction and subthreshold
+  leakage, so its node has no defined voltage. Fix: a bleed of about 50 nA into each diode (MNBL,
+  nfet W 0.42 L 6 from IBN into PSW; MPBL, pfet W 0.42 L 16 from IBP into NSW), drawn in the core's
+  rows; both search methods then agree within 10 uV and gmin stepping converges in 856 iterations
+  (1.1 s) where it failed. The bleeds are copied into the tails and folding nodes as common-mode
+  currents: 0.69 uA more in the n tail (through MNM1's 1:9), about 0.4 uA into each top folding node
+  (MPCP's 1:5). Off in power-down (IBN to VSS, IBP to VDD). DRC and LVS clean (`make layout`,
+  17:31 UTC).
+- **Mute at DC with the bleeds** (`signoff sim signoff/papavol.toml mute --corner tt --samples 0`,
+  ended 17:58 UTC): 93.8 dB at six mute codes and 90.3 dB at code 1100, where the drawn core without bleeds
+  gave 86.5 dB; at 1 kHz 119.4 dB. The figure still depends on how the point is found: with every
+  point taken by the transient method (scratch copy) the same codes gave 82.4 to 128.6 dB. The row
+  stays pending.
