@@ -122,7 +122,7 @@ def plots(curves):
     ax.set(xlabel="frequency, Hz", ylabel="gain, dB", title="Gain of every code (tt, papavol_core)")
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=6, ncol=3)
-    figs.append(("datasheet_gain.png", fig, "gain against frequency, every code: `signoff sim signoff/papavol.toml bode --corner tt`"))
+    figs.append(("datasheet_gain.png", fig, "gain against frequency, every code, tt: the curve run of `make datasheet` (`signoff sim tests/cases/design_runs.toml bode gm wake --corner tt,ss,ff --samples 0`)"))
 
     # gm against input common mode, extracted core
     fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
@@ -137,7 +137,7 @@ def plots(curves):
     ax.set(xlabel="input common mode, V", ylabel="gm, uS", title="Input-stage gm (extracted papavol_amp)")
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=7)
-    figs.append(("datasheet_gm.png", fig, "gm against input common mode on the extracted core: `signoff sim signoff/papavol.toml gm --corner tt,ss,ff`"))
+    figs.append(("datasheet_gm.png", fig, "gm against input common mode on the extracted core, tt, ss and ff: the same curve run"))
 
     # wake-up waveform
     t, vd, vc, mute, short = read_wrdata(curves / "spec/wake/tt/wake_wave.txt")[:5]
@@ -150,7 +150,7 @@ def plots(curves):
     ax.set(xlabel="time, us (PD released at 10 us)", ylabel="V", title="Wake-up, code 0000, 0.5 V DC input (tt)")
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=6)
-    figs.append(("datasheet_wake.png", fig, "wake-up waveform: `signoff sim signoff/papavol.toml wake --corner tt`"))
+    figs.append(("datasheet_wake.png", fig, "wake-up waveform, tt: the same curve run"))
 
     # harmonics against code, from the model's long records (doc/longfft.md, tt section)
     lf = DOC / "longfft.md"
