@@ -24,8 +24,6 @@ xdut inp inn outp outn vdd vss pd c3 c2 c1 c0 mute short bok papavol_core
 
 .control
 set num_threads=1
-* .noise does not run with KLU (the solver of the sign-off runs): Sparse 1.3 for it
-option sparse
 noise v(outp, outn) vinp dec 50 20 20k
 setplot noise2
 let noise_uvrms = 1e6*onoise_total

@@ -51,6 +51,8 @@ cil iop ion 20p
 
 .control
 set num_threads=1
+* KLU as the linear solver: two thirds of Sparse 1.3's time on the whole macro (design notes, fourth round)
+option klu
 save outp outn iop ion
 tran 0.25u 3m 1m 0.25u
 linearize outp outn iop ion

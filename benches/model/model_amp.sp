@@ -36,8 +36,6 @@ ac dec 20 1 100meg
 let ar = real(v(outp) - v(outn))
 let ai = imag(v(outp) - v(outn))
 wrdata amp_ac.txt ar ai
-* .noise does not run with KLU (the solver of the sign-off runs): Sparse 1.3 for it
-option sparse
 noise v(outp, outn) vac dec 20 10 100k
 setplot noise1
 wrdata amp_noise.txt inoise_spectrum

@@ -29,6 +29,8 @@ clb outpb outnb 20p
 
 .control
 set num_threads=1
+* KLU as the linear solver: two thirds of Sparse 1.3's time on the whole macro (design notes, fourth round)
+option klu
 save outpa outna outpb outnb xa.mute xb.mute
 tran 20n 50u 0 100n
 let vh = @vdd[dc]
