@@ -72,7 +72,10 @@ def read_run(name, runs):
 
 
 def source_word(netlists):
-    words = {"layout": "extracted", "schematic": "schematic", "configured": "schematic", "command": "command"}
+    # signoff's labels: "schematic" where the macro's decks ran with papavol_amp extracted and the other
+    # cells from their schematics; "configured" for a cell's or command's own configured netlist
+    words = {"layout": "extracted", "schematic": "amplifier extracted, other cells schematic",
+             "configured": "configured netlist (schematic or command)", "command": "command"}
     return ", ".join(sorted({words.get(n, n) for n in netlists}))
 
 

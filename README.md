@@ -54,43 +54,42 @@ bias currents between the blocks: `doc/interfaces.md`. The drawn amplifier:
 
 ## Results
 
-Figures of the runs named in each line, all on 2026-12-23, the amplifier extracted from its layout
-(capacitance; the drawn core of commit 9436d50), the other cells schematic with wire-load estimates.
-"Nominal run" is `signoff sim signoff/papavol.toml BENCHES --corner tt,ss,ff --samples 0` started
-07:00 UTC (commit d170b1d, the logic then synthesised, not routed); "layout run" is `signoff run
-signoff/papavol_amp.toml` of 05:41 UTC (same amplifier); "longfft run" is `make longfft` of 12:42 UTC
-(the model bench at tt, ss and ff); "logic run" is `signoff sim signoff/papavol.toml rtl flow --corner
-tt` of 12:27 UTC; "clean-clone run" is `.ci/run` on a clean clone of this branch at 12:53 UTC, stopped
-after 35 minutes (gains at tt in its 30 samples). The complete `signoff run` with every sample is CI's,
-whose figures this table does not hold. Nothing here is signed off.
+Figures of the runs named here, all on 2026-12-23, the amplifier extracted from its layout (the drawn
+core with the switch-mirror bleeds), the other cells from their schematics. "Run A" is `signoff run
+signoff/papavol.toml` on a clean clone of commit 1203e84, 19:24 to 20:31 UTC (same circuit as this
+commit; KLU was then set for every simulation, which runs no .noise, so the model and noise rows gave no
+value in it, loop at ss timed out at 20 minutes, and one ss gains sample's operating point failed);
+"run B" is `signoff sim signoff/papavol.toml model noise --corner tt,ss,ff --samples 0 -j 3` on commit
+cf47faa, 20:39 to 20:44 UTC. The datasheet, [doc/datasheet.md](doc/datasheet.md), holds min/typ/max of
+every row of run A. Nothing here is signed off.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| step error (binding) | at most 0.1 dB | 0.0350 worst of 30 samples (clean-clone run) | 0.0299 worst of the 5 samples run (clean-clone run) | not run with samples | met where run |
-| offset at 0 dB (binding) | at most 10 mV | not run this session with samples | 7.20 worst of 30 samples | 7.54 worst of 30 samples | met at ss and ff (`signoff sim signoff/papavol.toml offset --corner ss,ff --samples 30`, 07:20 UTC) |
-| gm flatness, extracted core (binding) | at most 20% | 15.2 | 15.8 | 14.9 | met (nominal run; layout run agrees) |
-| THD, 1 kHz, 0 dB, 2 Vpp (binding) | at most -80 dB | -99.6 | -97.2 | -88.8 | met (nominal run) |
-| wake time (binding) | at most 40 us | 15.8 | 16.2 | 15.5 | met (nominal run) |
-| quiescent current (binding, tt) | at most 160 uA | 130.1 | (84.2) | (185.7) | met (nominal run) |
-| power-down current (binding, ff) | at most 1 uA | (0.048) | (0.039) | 0.194 | met (nominal run) |
-| function, walk through the codes (binding) | at most 0.1 dB | 0.0255 | 0.0255 | 0.0255 | met (nominal run) |
-| stability, differential (binding) | at most 8.8% | 3.68 (codes 0000..0110) | 0.85 (codes 0000..0100) | 5.07 (codes 0000..0110) | met where read (nominal run, read from its logs before it ended) |
-| common-mode stability (binding) | at most 8.8% | 12.5 (codes 0000..0110) | 14.8 (codes 0000..0100) | 13.1 (codes 0000..0110) | **missed** (nominal run, read from its logs), pending |
-| start-up of the bias (binding) | at most 40 us | 1.77 | 2.33 | 1.56 | met (nominal run) |
-| model agreement (binding) | at most 0.03 dB | 0.000054 | 0.000087 | 0.000116 | met (longfft run) |
-| model's own step error (project) | at most 0.1 dB | 0.0255 | 0.0255 | 0.0256 | met (longfft run) |
-| logic bench, reset test (binding) | 0 failures, 0 unknown | 0 of 9324, 0 in 6 resets | | | met (logic run; the same on the routed netlists) |
-| setup / hold slack, route violations (binding) | at least 0 / at least 0 / 0 | 9.20 ns / 0.191 ns / 0 | | | met (logic run: the flow's slow and fast corners) |
-| mute attenuation at 1 kHz / DC, every mute code (project) | at least 90 / 90 dB | 119.5 / 86.5 | 119.1 / 85.6 | 109.4 / 83.3 | **missed at DC** (`signoff sim signoff/papavol.toml mute --corner tt,ss,ff`, 13:30 UTC), pending |
-| noise (stretch) | at most 25 uVrms | 26.2 | 24.5 | 27.6 | missed at tt and ff, pending |
-| wake step (stretch) | at most 5 mV | 76.4 | 80.3 | 35.5 | missed, pending |
-| R4 switch on-resistance (project) | at most 10 kOhm | 1.58 | 4.88 | 1.13 | met (nominal run) |
-| R7 0 dB gain change at 0.1/0.9 VDD source CM (project) | at most 0.01 dB | 0.0046 | 0.0052 | 0.0154 | missed at ff, pending |
-| R14 output CM after wake-up, source at VSS / VDD (project) | at most 20 mV | 27.1 / 7.4 | 35.2 / 33.5 | not finished | **missed** (nominal run), pending |
-| R8 output in power-down (project) | at most 5 mV | 0.137 | 0.517 | 0.101 | met (nominal run) |
-| R20 wake time with slow CLK edges, 1 kOhm and 1 pF (project) | at most 40 us | 15.84 (routed logic, 9.3 ns edges) | no value: SHORT never released (routed logic, 15 ns edges; a time-step artifact, see the design notes) | not run | **open at ss** (`signoff sim ... wake --corner tt`, 10:08 UTC, and `--corner ss`, 12:20 UTC), pending |
-| R13 wake time in 10 mismatch samples (project) | at most 40 us | not run this session | | | CI's run |
-| R16 pair gm/Id at VDD/2, n / p (review) | at most 12 /V | 11.6 / 20.1 | 14.2 / 21.6 | 10.3 / 17.8 | missed, pending (`amp_op --schematic`, 06:15 UTC) |
+| step error (binding) | at most 0.1 dB | 0.0350 worst of 30 samples | 0.0350 worst of 29 samples (one gave no value) | 0.0350 worst of 30 samples | met where measured (run A) |
+| offset at 0 dB (binding) | at most 10 mV | 6.86 worst over 90 samples at tt, ss and ff | | | met (run A) |
+| gm flatness, extracted core (binding) | at most 20% | 14.4 | 15.8 | 14.1 | met (run A; `signoff run signoff/papavol_amp.toml` of 19:24 UTC: SIGNOFF PASS) |
+| THD, 1 kHz, 0 dB, 2 Vpp (binding) | at most -80 dB | -99.5 | -97.2 | -88.6 | met (run A) |
+| wake time (binding) | at most 40 us | 15.8 | 16.2 | 14.5 | met (run A) |
+| quiescent current (binding, tt) | at most 160 uA | 130.9 | | | met (run A) |
+| power-down current (binding, ff) | at most 1 uA | | | 0.545 | met (run A) |
+| function, walk through the codes (binding) | at most 0.1 dB | 0.0255 | 0.0255 | 0.0255 | met (run A) |
+| stability, differential (binding) | at most 8.8% | 6.54 | 5.52 (codes and mute read before the time-out) | 7.79 | met where read (run A, read from its logs at ss) |
+| common-mode stability (binding) | at most 8.8% | 17.2 | 22.1 (codes 0000..1000) | 17.3 | **missed**, pending (run A) |
+| start-up of the bias (binding) | at most 40 us | 1.77 | 2.32 | 1.53 | met (run A) |
+| model agreement (binding) | at most 0.03 dB | 0.000054 | 0.000087 | 0.000199 | met (run B) |
+| model's own step error (project) | at most 0.1 dB | 0.0255 | 0.0255 | 0.0256 | met (run B) |
+| logic bench, reset test (binding) | 0 failures, 0 unknown | 0, 0 | | | met (run A) |
+| setup / hold slack, route violations (binding) | at least 0 / at least 0 / 0 | 9.20 ns / 0.191 ns / 0 | | | met (run A: the flow's slow and fast corners) |
+| mute attenuation at 1 kHz / DC, every mute code (project) | at least 90 / 90 dB | 119.4 / 93.7 | 118.9 / 85.3 | 109.3 / 96.1 | **missed at DC at ss**, pending (run A) |
+| noise (stretch) | at most 25 uVrms | 26.1 | 24.4 | 27.5 | missed at tt and ff, pending (run B) |
+| wake step (stretch) | at most 5 mV | 61.8 | 59.0 | 29.4 | missed, pending (run A) |
+| R4 switch on-resistance (project) | at most 10 kOhm | 1.58 | 4.88 | 1.13 | met (run A) |
+| R7 0 dB gain change at 0.1/0.9 VDD source CM (project) | at most 0.01 dB | 0.0048 | 0.0056 | 0.0164 | missed at ff, pending (run A) |
+| R14 output CM after wake-up, source at VSS / VDD (project) | at most 20 mV | 28.1 / 8.0 | 37.0 / 38.4 | 16.7 / 10.5 | **missed**, pending (run A) |
+| R8 output in power-down (project) | at most 5 mV | 0.137 | 0.517 | 0.101 | met (run A) |
+| R20 wake time with slow CLK edges, 1 kOhm and 1 pF (project) | at most 40 us | 14.8 | no value: SHORT never released (a time-step artifact, see the design notes) | 15.5 | **open at ss**, pending (run A) |
+| R13 wake time in 10 mismatch samples (project) | at most 40 us | 15.8 worst | | | met (run A) |
+| R16 pair gm/Id at VDD/2, n / p (review) | at most 12 /V | 11.6 / 20.1 | 14.2 / 21.6 | 10.3 / 17.8 | missed, pending (`amp_op --schematic`, 06:15 UTC, before the bleeds) |
 
 The drawn amplifier (layout run): 250.7 x 266.1 um, DRC clean in KLayout and Magic, LVS matched (123
 devices, 10 ports), 6.2 pF of wiring capacitance in all; the planted layout fault is caught by LVS.
