@@ -756,3 +756,22 @@ signoff's 60-minute time-out, so the fault check as a whole reported an error th
   gave 86.5 dB; at 1 kHz 119.4 dB. The figure still depends on how the point is found: with every
   point taken by the transient method (scratch copy) the same codes gave 82.4 to 128.6 dB. The row
   stays pending.
+- **KLU for every simulation broke three rows** (`signoff run signoff/papavol.toml` on a clean clone of
+  commit 1203e84, 19:24 to 20:31 UTC, 3903 s in spec): ngspice runs no .noise under KLU ("Noise
+  simulation is not (yet) supported with 'option KLU'"), so the model bench (its amplifier deck) and
+  the noise bench gave no value, and the planted model fault could catch nothing; and ss sample 30 of
+  the gains bench lost its operating point at code 0000 ("Transient op failed, timestep too small"),
+  which Sparse 1.3 finds (a scratch copy: step error 0.0272 dB). The loop at ss also passed its 20
+  minutes. Fix (commit cf47faa): no solver in `[spice]`; `option klu` in the control section of each
+  deck that ran with it at every corner and sample in that run (walk, wake, wake_source_rails, loop,
+  mute, thd, iq, ipd, offset, gain_source_cm, startup, gm, tapsel_ron); gains, noise and the model on
+  Sparse 1.3; loop may take 45 minutes. The model and noise at tt, ss, ff on that commit (`signoff sim
+  signoff/papavol.toml model noise --corner tt,ss,ff --samples 0 -j 3`, 20:39 to 20:44 UTC): model
+  agreement 5.4e-5 / 8.7e-5 / 2.0e-4 dB, model step error 0.0255 / 0.0255 / 0.0256 dB, noise 26.1 /
+  24.4 / 27.5 uVrms. The gains bench at ss in 30 samples and the loop at ss were started on that
+  commit at 20:39 UTC (their figures in the closing note where they ended in the session).
+- **Run A's figures** (the circuit with the bleeds): step error worst 0.0350 dB at tt, ss (29 samples)
+  and ff; offset worst 6.86 mV over 90 samples; stability 6.54 / 5.52 (read before the time-out) /
+  7.79%; cm_stability 17.2 / 22.1 / 17.3% (missed, as before the bleeds: 9.3 to 19.7%); wake 15.8 /
+  16.2 / 14.5 us; mute at DC 93.7 / 85.3 / 96.1 dB; gain_source_cm 0.0048 / 0.0056 / 0.0164 dB;
+  wake_cm_source_vss 28.1 / 37.0 / 16.7 mV and vdd 8.0 / 38.4 / 10.5 mV.
