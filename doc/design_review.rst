@@ -54,7 +54,7 @@ leaves a binding row without margin; *low* costs margin or coverage.
      - high
      - phase margin 60 degrees at every code and in mute; Cf
      - locked row stability (differential small-step overshoot, 20 pF per output)
-     - met where read: 5.07% worst (ff, codes 0000..0110) (nominal run)
+     - met: 6.54 / 5.52 / 7.79% at tt / ss / ff over every code and mute (ss read from the logs before the loop's time-out) (run A: `signoff run signoff/papavol.toml`, clean clone of commit 1203e84, 2026-12-23 19:24 UTC)
    * - R6
      - loop gain at 3 kHz too low at ss
      - medium
@@ -108,14 +108,14 @@ leaves a binding row without margin; *low* costs margin or coverage.
        source split into a fixed part from a filtered copy of IBP and a small CMFB-driven part
      - locked rows cm_stability and wake_time; loop.cm_pm_min_deg printed; project row
        wake_mismatch (10 samples a corner); wake.cm_exc_mv printed
-     - cm_stability **missed**: up to 12.5 / 14.8 / 13.1% at tt / ss / ff (codes read), wake 15.8 / 16.2 / 15.5 us, wake in mismatch not run in this session, CM margin 54.6 to 60.7 degrees, CM
-       excursion from PD's release to MUTE's release 828 / 756 / 884 mV (the outputs still swing while shorted) (nominal run)
+     - cm_stability **missed**: up to 17.2 / 22.1 / 17.3% at tt / ss / ff, CM margin down to 54.6 / 48.3 / 54.8 degrees; wake 15.8 / 16.2 / 14.5 us, in 10 mismatch samples 15.8 us worst (run A); CM
+       excursion from PD's release to MUTE's release 822 / 762 / 874 mV (the outputs still swing while shorted) (datasheet curve run, 2026-12-23 19:36 UTC); switch-mirror bleeds added (design notes, fourth round)
    * - R14
      - output common mode 111 to 221 mV off with the source at a rail; CMFB tail out of saturation
      - medium
      - the neutral hand-over of R13; CMFB sense pair with headroom at ss
      - project rows wake_cm_source_vss and wake_cm_source_vdd (at most 20 mV)
-     - **missed**: 27.1 / 7.4 mV (tt), 35.2 / 33.5 mV (ss) with the source at VSS / VDD; ff not finished; pending (nominal run)
+     - **missed**: 28.1 / 8.0 mV (tt), 37.0 / 38.4 mV (ss), 16.7 / 10.5 mV (ff) with the source at VSS / VDD; pending (run A)
    * - R15
      - no bench excited the common-mode loop; sources of 0 Ohm; 20 pF to VSS in one bench only
      - high
