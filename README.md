@@ -91,8 +91,9 @@ every row of run A. Nothing here is signed off.
 | R13 wake time in 10 mismatch samples (project) | at most 40 us | 15.8 worst | | | met (run A) |
 | R16 pair gm/Id at VDD/2, n / p (review) | at most 12 /V | 11.6 / 20.1 | 14.2 / 21.6 | 10.3 / 17.8 | missed, pending (`amp_op --schematic`, 06:15 UTC, before the bleeds) |
 
-The drawn amplifier (layout run): 250.7 x 266.1 um, DRC clean in KLayout and Magic, LVS matched (123
-devices, 10 ports), 6.2 pF of wiring capacitance in all; the planted layout fault is caught by LVS.
+The drawn amplifier with the bleeds (`make layout`, 2026-12-23 17:31 UTC, and run A's `signoff run
+signoff/papavol_amp.toml`, SIGNOFF PASS): 250.70 x 268.23 um, DRC clean, LVS matched, capacitance
+extracted; the planted layout fault is caught by LVS.
 The supply cases of R9 and R17 (1 ms ramp, dip) run outside CI; their figures are in
 `doc/design-notes.md`. `signoff/pending` lists every row not met or not built.
 
