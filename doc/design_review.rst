@@ -54,7 +54,7 @@ leaves a binding row without margin; *low* costs margin or coverage.
      - high
      - phase margin 60 degrees at every code and in mute; Cf
      - locked row stability (differential small-step overshoot, 20 pF per output)
-     - met: 6.54 / 5.52 / 7.79% at tt / ss / ff over every code and mute (ss read from the logs before the loop's time-out) (run A: `signoff run signoff/papavol.toml`, clean clone of commit 1203e84, 2026-12-23 19:24 UTC)
+     - met: 6.54 / 5.52 / 7.79% at tt / ss / ff over every code and mute (ss from `signoff sim signoff/papavol.toml loop --corner ss` on commit cf47faa, 20:39 UTC) (run A: `signoff run signoff/papavol.toml`, clean clone of commit 1203e84, 2026-12-23 19:24 UTC)
    * - R6
      - loop gain at 3 kHz too low at ss
      - medium
@@ -108,7 +108,7 @@ leaves a binding row without margin; *low* costs margin or coverage.
        source split into a fixed part from a filtered copy of IBP and a small CMFB-driven part
      - locked rows cm_stability and wake_time; loop.cm_pm_min_deg printed; project row
        wake_mismatch (10 samples a corner); wake.cm_exc_mv printed
-     - cm_stability **missed**: up to 17.2 / 22.1 / 17.3% at tt / ss / ff, CM margin down to 54.6 / 48.3 / 54.8 degrees; wake 15.8 / 16.2 / 14.5 us, in 10 mismatch samples 15.8 us worst (run A); CM
+     - cm_stability **missed**: up to 17.2 / 24.5 / 17.3% at tt / ss / ff (ss from a loop run on commit cf47faa), CM margin down to 54.6 / 48.3 / 54.8 degrees; wake 15.8 / 16.2 / 14.5 us, in 10 mismatch samples 15.8 us worst (run A); CM
        excursion from PD's release to MUTE's release 822 / 762 / 874 mV (the outputs still swing while shorted) (datasheet curve run, 2026-12-23 19:36 UTC); switch-mirror bleeds added (design notes, fourth round)
    * - R14
      - output common mode 111 to 221 mV off with the source at a rail; CMFB tail out of saturation
