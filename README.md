@@ -73,7 +73,7 @@ every row of run A. Nothing here is signed off.
 | quiescent current (binding, tt) | at most 160 uA | 130.9 | | | met (run A) |
 | power-down current (binding, ff) | at most 1 uA | | | 0.545 | met (run A) |
 | function, walk through the codes (binding) | at most 0.1 dB | 0.0255 | 0.0255 | 0.0255 | met (run A) |
-| stability, differential (binding) | at most 8.8% | 6.54 | 5.52 | 7.79 | met (run A; ss from `signoff sim signoff/papavol.toml loop --corner ss` on commit cf47faa, 20:39 to 20:59 UTC) |
+| stability, differential (binding) | at most 8.8% | 6.54 | 5.52 | 7.79 | met (run A; ss from `signoff sim signoff/papavol.toml loop --corner ss` on commit cf47faa, 20:39 to 20:51 UTC) |
 | common-mode stability (binding) | at most 8.8% | 17.2 | 24.5 | 17.3 | **missed**, pending (run A; ss as the row above) |
 | start-up of the bias (binding) | at most 40 us | 1.77 | 2.32 | 1.53 | met (run A) |
 | model agreement (binding) | at most 0.03 dB | 0.000054 | 0.000087 | 0.000199 | met (run B) |
