@@ -65,7 +65,7 @@ every row of run A. Nothing here is signed off.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| step error (binding) | at most 0.1 dB | 0.0350 worst of 30 samples | 0.0350 worst of 30 samples (`signoff sim signoff/papavol.toml gains --corner ss --samples 30` on commit cf47faa, 20:39 to 21:07 UTC; in run A one sample gave no value under KLU) | 0.0350 worst of 30 samples | met where measured (run A) |
+| step error (binding) | at most 0.1 dB | 0.0350 worst of 30 samples | 0.0350 worst of 30 samples (`signoff sim signoff/papavol.toml gains --corner ss --samples 30` on commit cf47faa, 20:39 to 21:04 UTC; in run A one sample gave no value under KLU) | 0.0350 worst of 30 samples | met where measured (run A) |
 | offset at 0 dB (binding) | at most 10 mV | 6.86 worst over 90 samples at tt, ss and ff | | | met (run A) |
 | gm flatness, extracted core (binding) | at most 20% | 14.4 | 15.8 | 14.1 | met (run A; `signoff run signoff/papavol_amp.toml` of 19:24 UTC: SIGNOFF PASS) |
 | THD, 1 kHz, 0 dB, 2 Vpp (binding) | at most -80 dB | -99.5 | -97.2 | -88.6 | met (run A) |
