@@ -26,7 +26,7 @@ XCC1 CCA 0 sky130_fd_pr__cap_mim_m3_1 W=33 L=33 MF=1
 XCC2 CCA 0 sky130_fd_pr__cap_mim_m3_1 W=33 L=33 MF=1
 .control
 set num_threads=1
-* KLU as the linear solver: two thirds of Sparse 1.3's time on the whole macro (design notes, fourth round)
+* linear solver KLU (design notes, fourth round)
 option klu
 let f0 = 1e5
 let vddv = @VDD[dc]

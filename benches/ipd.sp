@@ -28,7 +28,7 @@ cln outn 0 20p
 
 .control
 set num_threads=1
-* KLU as the linear solver: two thirds of Sparse 1.3's time on the whole macro (design notes, fourth round)
+* linear solver KLU (design notes, fourth round)
 option klu
 save outp outn vdd#branch
 tran 5n 30u 0 5n

@@ -46,7 +46,7 @@ icm 0 xdut.xamp.vcmref dc 0 ac 1
 
 .control
 set num_threads=1
-* KLU as the linear solver: two thirds of Sparse 1.3's time on the whole macro (design notes, fourth round)
+* linear solver KLU (design notes, fourth round)
 option klu
 * steps of at most 5 ns: in mute at tt the differential overshoot reads 5.35% with 2 ns steps, 5.64%
 * with 5 ns, 9.12% with 20 ns

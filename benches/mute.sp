@@ -27,7 +27,7 @@ xdut inp inn outp outn vdd vss pd c3 c2 c1 c0 mute short bok papavol_core
 
 .control
 set num_threads=1
-* KLU as the linear solver: two thirds of Sparse 1.3's time on the whole macro (design notes, fourth round)
+* linear solver KLU (design notes, fourth round)
 option klu
 let vh = @vdd[dc]
 * 1001..1111, then 0000 with MUTE high

@@ -51,7 +51,7 @@ cil iop ion 20p
 
 .control
 set num_threads=1
-* KLU as the linear solver: two thirds of Sparse 1.3's time on the whole macro (design notes, fourth round)
+* linear solver KLU (design notes, fourth round)
 option klu
 save outp outn iop ion
 tran 0.25u 3m 1m 0.25u

@@ -34,7 +34,7 @@ cln outn 0 20p
 
 .control
 set num_threads=1
-* KLU as the linear solver: two thirds of Sparse 1.3's time on the whole macro (design notes, fourth round)
+* linear solver KLU (design notes, fourth round)
 option klu
 save outp outn clk xdut.mute xdut.short xdut.bok
 * record: the release, the 40 us of the limit, and 10 us more; the settled value is the last 2 us

@@ -38,7 +38,7 @@ cln outn 0 20p
 
 .control
 set num_threads=1
-* KLU as the linear solver: two thirds of Sparse 1.3's time on the whole macro (design notes, fourth round)
+* linear solver KLU (design notes, fourth round)
 option klu
 save outp outn xdut.mute
 * largest step 100 ns: the clock's edges set the step where the logic moves; the figures are 2 us averages

@@ -26,7 +26,7 @@ x9 a a a a a a a a a a 0 0 0 0 0 0 0 0 0 vdd vx9 vdd 0 papavol_tapsel
 
 .control
 set num_threads=1
-* KLU as the linear solver: two thirds of Sparse 1.3's time on the whole macro (design notes, fourth round)
+* linear solver KLU (design notes, fourth round)
 option klu
 let st = vddc/20
 dc va 0 $&vddc $&st

@@ -19,7 +19,7 @@ xdut inp inn outp outn vdd vss lo lo lo lo lo lo lo bok papavol_core
 
 .control
 set num_threads=1
-* KLU as the linear solver: two thirds of Sparse 1.3's time on the whole macro (design notes, fourth round)
+* linear solver KLU (design notes, fourth round)
 option klu
 let vh = @vdd[dc]
 compose cm values 0.5 0.1 0.9

@@ -29,7 +29,7 @@ clb outpb outnb 20p
 
 .control
 set num_threads=1
-* KLU as the linear solver: two thirds of Sparse 1.3's time on the whole macro (design notes, fourth round)
+* linear solver KLU (design notes, fourth round)
 option klu
 save outpa outna outpb outnb xa.mute xb.mute
 tran 20n 50u 0 100n
