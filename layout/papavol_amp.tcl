@@ -56,8 +56,8 @@ set sizes {
   # summing (folded cascode)
   MPSF_P  p     24    4    2  2  FT_P VPF VDD VDD
   MPSF_N  p     24    4    2  2  FT_N VPF VDD VDD
-  MPSC_P  p     6     4    2  1  FT_P CMC VDD VDD
-  MPSC_N  p     6     4    2  1  FT_N CMC VDD VDD
+  MPSC_P  p     3     2    2  1  FT_P CMC VDD VDD
+  MPSC_N  p     3     2    2  1  FT_N CMC VDD VDD
   MPK_P   plvt  80    1    4  2  A_P VCP FT_P VDD
   MPK_N   plvt  80    1    4  2  A_N VCP FT_N VDD
   MNK_P   n     20    1    2  2  B_P VCN FB_P VSS
@@ -98,13 +98,13 @@ set sizes {
   # CMFB with its VDD/2 reference
   RCM_P   res   0.35  200  8  -  CMS OUTP
   RCM_N   res   0.35  200  8  -  CMS OUTN
-  MCST    p     12    2    1  2  TCS IBP VDD VDD
+  MCST    p     24    2    2  2  TCS IBP VDD VDD
   MCS1    plvt  20    0.35 2  2  CMD CMS TCS TCS
-  MCN1    n     1     2    2  1  CMD CMD VSS VSS
+  MCN1    n     2     2    2  1  CMD CMD VSS VSS
   MCS2    plvt  20    0.35 2  2  CMN VCMREF TCS TCS
-  MCN2    n     1     2    2  1  CMN CMN VSS VSS
-  MCNF    n     2.6   2    1  1  CMN IBN VSS VSS
-  MCD     p     6     4    2  1  CMC CMC VDD VDD
+  MCN2    n     2     2    2  1  CMN CMN VSS VSS
+  MCNF    n     5.2   2    1  1  CMN IBN VSS VSS
+  MCD     p     3     2    2  1  CMC CMC VDD VDD
   MCX     n     2     2    1  1  CMC CMN VSS VSS
   MCMN_PD n     1     0.5  1  1  CMN PD VSS VSS
   MCMC_PD p     1     0.5  1  1  CMC PDB VDD VDD
@@ -127,7 +127,7 @@ set sizes {
   MNFS    n     14    2    1  2  PFS IBN VSS VSS
   MPFB_PD p     1     0.5  1  1  PFB PDB VDD VDD
   RF      res   0.35  50   2  -  VPF PFB
-  CFF     cap   14    14   -  -  VPF VDD
+  CFF     cap   14    14   -  -  VDD VPF
   MPF_PD  p     1     0.5  1  1  VPF PDB VDD VDD
   MCPD    plvt  0.42  0.8  1  1  VCP VCP VDD VDD
   MNCPS   n     6     2    1  1  VCP IBN VSS VSS
@@ -143,18 +143,18 @@ set taps {RLAD {20 VCMREF}}
 # p: PMOS, res, cap) and units. NAME*k is k units of NAME; -NAME is a dummy unit shaped as NAME, every end on
 # its body.
 set rows {
-  {cap {CCT_P CCB_P CCT_N CCB_N CF_P CF_N CFF}}
-  {res {RDN1 RDN2 RDP1 RDP2 RRP RRN RCM_P RCM_N RF RLAD}
+  {cap {CFF CCT_P CCB_P CCT_N CCB_N CF_P CF_N}}
+  {res {RCM_P RCM_N RF RDN1 RDN2 RDP1 RDP2 RRP RRN RLAD}
    ni {-MN1 MN1 MN2 MN2 MN1 -MN1 MSWN*4 MNAB_P MNAB_N MND2}}
-  {n {-MNS_P MNS_P MNS_N MNS_N MNS_P -MNS_P -MNCN_P MNCN_P MNCN_N MNCD MNCD MNCN_N MNCN_P -MNCN_P MNCDK
-      -MNK_P MNK_P MNK_N MNK_N MNK_P -MNK_P -MCN1 MCN1 MCN2 MCN2 MCN1 -MCN1 MCNF MCX
-      MNO_P*2 MNO_N*2 MSH_N MNRN MND1}}
+  {n {-MCN1 MCN1 MCN2 MCN2 MCN1 -MCN1 MCNF MCX
+      -MNS_P MNS_P MNS_N MNS_N MNS_P -MNS_P -MNCN_P MNCN_P MNCN_N MNCD MNCD MNCN_N MNCN_P -MNCN_P MNCDK
+      -MNK_P MNK_P MNK_N MNK_N MNK_P -MNK_P MNO_P*2 MNO_N*2 MSH_N MNRN MND1}}
   {n {MNT*3 MNM0 MNM1*6 MNCP MNLIM0*2 MNLIM*12 MNLIMC*2 MNRP MNSW_PD MNB MNB_PD MIPD_N MISH_N MB_PD_P MB_PD_N
       MABN_PD MNCN_PD MCN_PD MNSB_PD MCMN_PD MABS_N MNCPS MCND MNFSK MNFS MNSK MNSD MNBL}}
-  {p {-MP1 MP1 MP2 MP2 MP1 MP1 MP2 MP2 MP1 MP1 MP2 MP2 MP1 MP1 MP2 MP2 MP1 MP1 MP2 MP2 MP1 -MP1 MSWP*4
-      -MCS1 MCS1 MCS2 MCS2 MCS1 -MCS1 MCST MPT MPRN MPB MPNS MPCNS MABS_P MPRP MCPD MSH_P*2 MPLAD
+  {p {-MCS1 MCS1 MCS2 MCS2 MCS1 -MCS1 MCST*2
+      -MP1 MP1 MP2 MP2 MP1 MP1 MP2 MP2 MP1 MP1 MP2 MP2 MP1 MP1 MP2 MP2 MP1 MP1 MP2 MP2 MP1 -MP1 MSWP*4 MPT MPRN MPB MPNS MPCNS MABS_P MPRP MCPD MSH_P*2 MPLAD
       -MPK_P MPK_P MPK_N MPK_N MPK_P MPK_P MPK_N MPK_N MPK_P -MPK_P MPO_P*4 MPO_N*4 MPAB_P MPAB_N MPD2 MPD1}}
-  {p {-MPSF_P MPSF_P MPSF_N MPSF_N MPSF_P -MPSF_P -MPSC_P MPSC_P MPSC_N MCD MCD MPSC_N MPSC_P -MPSC_P
+  {p {-MPSC_P MPSC_P MPSC_N MCD MCD MPSC_N MPSC_P -MPSC_P -MPSF_P MPSF_P MPSF_N MPSF_N MPSF_P -MPSF_P
       MPFD MPFK*2 MPSW_PD MPCP_PD MA_PD_P MA_PD_N MABP_PD MISH_P MCMC_PD MPB_PD MIPD_P MPFB_PD MPF_PD MCP_PD MPBL}}
   {p {-MPCP_P MPCP_P MPCP_N MPCP_N MPCP_P MPCD MPCD MPCP_P MPCP_N MPCP_N MPCP_P -MPCP_P MPCDK
       MPM0*3 MPM1*3 MPCN*3 MPLIM0*4 MPLIM*4 MPLIMC*4}}
@@ -445,16 +445,29 @@ dict for {net cs} $inchan {
     if {[llength $cs] > 1 || $net in $ports} { lappend spines $net }
 }
 foreach net $ports { if {![dict exists $inchan $net]} { error "port $net is on no device" } }
-set x0 [expr {[llength $spines] * $spine + 2.0}]
+# nets of the common-mode loop (CMFB, the n switch copy, the fixed sources' gate): a free spine pitch and a
+# free track on each side (less coupling; design notes, fifth round)
+set quiet {CMN CMC CMD CMS TCS NCN VPF}
+set k 0
+foreach net $spines {
+    if {$net in $quiet} { incr k }
+    set spx($net) [expr {0.5 + $k * $spine}]
+    incr k
+    if {$net in $quiet} { incr k }
+}
+set x0 [expr {$k * $spine + 2.0}]
 set y 0
 for {set r 0} {$r < $nrow} {incr r} {
     lassign $bb($r) bx0 by0 bx1 by1
     foreach side {dn up} {
         if {$side eq "up"} { set y [expr {$yrow($r) + $by1}] }
+        # a quiet net has a free track on each side
         set i 0
         foreach net $chnets($r,$side) {
+            if {$net in $quiet && $i > 0} { incr i }
             set ty($r,$side,$net) [expr {$y + 0.85 + $i * $track}]
             incr i
+            if {$net in $quiet} { incr i }
         }
         set y [expr {$y + max(2.5, $i * $track + 1.0)}]
         if {$side eq "dn"} { set yrow($r) [expr {$y - $by0}] }
@@ -475,11 +488,6 @@ for {set r 0} {$r < $nrow} {incr r} {
         via2 $sx $t
         dict lappend span $r,$side,$net $sx
     }
-}
-set k 0
-foreach net $spines {
-    set spx($net) [expr {0.5 + $k * $spine}]
-    incr k
 }
 dict for {key xs} $span {
     lassign [split $key ,] r side net

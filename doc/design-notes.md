@@ -775,3 +775,53 @@ signoff's 60-minute time-out, so the fault check as a whole reported an error th
   7.79%; cm_stability 17.2 / 22.1 / 17.3% (missed, as before the bleeds: 9.3 to 19.7%); wake 15.8 /
   16.2 / 14.5 us; mute at DC 93.7 / 85.3 / 96.1 dB; gain_source_cm 0.0048 / 0.0056 / 0.0164 dB;
   wake_cm_source_vss 28.1 / 37.0 / 16.7 mV and vdd 8.0 / 38.4 / 10.5 mV.
+
+## Fifth round (2026-12-23 and 24, night): the common-mode loop on the drawn core, shorter benches
+
+- **Common-mode overshoot 17 to 25% on the drawn core where the schematic had margin** (cm_stability,
+  limit 8.8%). A scratch copy of the loop bench's deck (extracted core of commit ad67a35, codes 0000,
+  1000 and mute, its .ac part alone, the bench's L = H/(1 - H)) gave common-mode phase margins in mute
+  of 54.7 / 46.5 / 54.8 degrees at tt / ss / ff; with the schematic's netlist in its place 72.6 / 67.5 /
+  73.0, and with every extracted coupling capacitor removed 71.2 at tt: the wiring cost 18 degrees.
+  Removing the couplings of one net at a time (tt, mute) named the nets: the CMFB's mirror node CMN
+  (183 fF of wiring against about 60 fF of devices, its pole near 10 MHz) 6 degrees, the CMC node
+  4.5, the fixed folding sources' gate VPF 5.5 (78 fF to OUTP and OUTN: the filter capacitor's top
+  plate shared the outputs' channel, and VPF's spine ran between the outputs' spines), at ss in mute
+  also the n switch's copy node NCN 3.6 (31.7 fF to CMN on the next spine and track).
+- **Fixes** (each measured in the same scratch deck, then on a new extraction):
+  (1) the CMFB at twice the current with the same gain: tail MCST 24/2 (8 uA), load diodes MCN1 and
+  MCN2 2/2, MCNF 5.2/2, MCX unchanged; (2) MPSC and MCD 3/2 instead of 6/4 (same W/L, a quarter of
+  CMC's gate area): together +10.7 degrees at tt in mute on the old wiring; (3) the drawn core: the
+  CMFB's devices, its sense resistors and the filter RF and CFF at the left end of their rows, next to
+  the spines, and CFF turned over (top plate to VDD, so VDD's spine lies between the outputs'); CMN
+  183 -> 106 fF, CMC 134 -> 82 fF; (4) the nets of the common-mode loop (CMN, CMC, CMD, CMS, TCS, NCN,
+  VPF) get a free spine pitch and a free track on each side. The first version of (4) put those nets
+  first in each channel; that moved the other nets' tracks together (B_N next to FB_P: 1 -> 20 fF),
+  and the differential overshoot in mute at ff rose from 7.79 to 8.70% (scratch transient of the
+  bench's mute step); with the nets left in their places and gaps around them it read 7.18%.
+  Common-mode margins in mute then 71.4 / 65.4 / 71.9 degrees. The core grew from 250.70 x 268.23 to
+  260.50 x 297.62 um; DRC and LVS clean (`signoff run signoff/papavol_amp.toml`: SIGNOFF PASS, gm
+  flatness 15.9% worst).
+- **The loop bench on that core** (`signoff sim signoff/papavol.toml loop --corner tt,ss,ff --samples 0
+  -j 3`, 2026-12-23 23:51 to 2026-12-24 00:08 UTC): stability 5.88 / 4.91 / 7.43% and cm_stability
+  4.12 / 7.28 / 2.66% at tt / ss / ff, both met; common-mode margin at least 71.4 / 65.4 / 71.9 degrees.
+  These close the three attempts recorded in the third round.
+- **What moved with it** (`signoff sim signoff/papavol.toml wake iq wake_source_rails gain_source_cm
+  --corner tt,ss,ff --samples 0 -j 5`, 2026-12-23 23:51 UTC to 2026-12-24 00:07 UTC): iq 134.8 uA at
+  tt (130.9 before; the CMFB's added 4 uA); wake 15.8 / 16.2 / 8.5 us (ff 14.5 before); wake step 13.6 /
+  37.3 / 7.6 mV (61.8 / 59.0 / 29.4 before, stretch limit 5 mV); gain_source_cm 0.0049 / 0.0056 /
+  0.0172 dB; wake_cm_source_vss 26.0 / 34.6 / 15.5 mV and vdd 11.7 / 45.5 / 12.3 mV (28.1 / 37.0 / 16.7
+  and 8.0 / 38.4 / 10.5 before; still missed). Offset at tt in 30 samples (`signoff sim signoff/papavol.toml
+  offset --corner tt -j 3`, 23:30 UTC): worst 9.50 mV (limit 10), rms 3.02 mV against 2.97 mV
+  before; which device takes which mismatch draw follows the extraction's device order, so single
+  samples move by several mV between layouts while the spread stays.
+- **The gains bench took half of CI's simulation time** (90 runs of ten operating points). Each point
+  fails ngspice's first Newton iteration (it still fails at 1,000 iterations: scratch `op` of the deck at
+  tt), dynamic gmin stepping then stalls near gmin = 7.5e-8 at most codes and true gmin stepping ends
+  it. Fix: `option noopiter` (the first iteration skipped; the gains identical to 1e-7 dB in a scratch
+  copy) and no mute point in this bench (the mute bench measures mute): 87 to 99 s a run at tt against
+  about 150 s (`signoff sim signoff/papavol.toml gains --corner tt --samples 2 -j 2`, 23:30 UTC, step
+  error 0.0266 and 0.0299 dB).
+- **The loop bench's records from 10 to 6 us** (step at 1 us, settled value at 5.5 to 6 us): a scratch
+  copy of its tt run on the final core gave every differential figure within 1e-5 % and every
+  common-mode figure within 0.004 % of the 10 us records; 402 s against 729 s.
