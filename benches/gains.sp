@@ -1,5 +1,6 @@
-Papavol gains: the 1 kHz gain of every code and of mute, and the step error (papavol_core)
-* Specification row step error; one circuit, one mismatch draw, the code changed with alter.
+Papavol gains: the 1 kHz gain of every code and the step error (papavol_core)
+* Specification row step error; one circuit, one mismatch draw, the code changed with alter. Mute is the
+* mute bench's.
 .include ../spice/papavol_core.spice
 
 vdd vdd 0 {vdd}
@@ -25,6 +26,9 @@ xdut inp inn outp outn vdd vss pd c3 c2 c1 c0 mute short bok papavol_core
 
 .control
 set num_threads=1
+* operating points from gmin stepping at once: the first Newton iteration never converges on this core
+* (design notes, fifth round)
+option noopiter
 let vh = @vdd[dc]
 compose b3 values 0 0 0 0 0 0 0 0 1
 compose b2 values 0 0 0 0 1 1 1 1 0
@@ -43,14 +47,6 @@ while k < 9
   echo "g$&k = $&gk"
   let k = k + 1
 end
-alter vc3 dc = 0
-alter vc2 dc = 0
-alter vc1 dc = 0
-alter vc0 dc = 0
-alter vmute dc = vh
-ac lin 1 1k 1k
-let mute_db = db(v(outp) - v(outn))
-echo "mute_db = $&mute_db"
 let se = 0
 let k = 0
 while k < 8
@@ -73,7 +69,6 @@ while k < 9
   end
   let k = k + 1
 end
-echo "| mute | $&mute_db | | |"
 echo "step_error_db = $&se"
 .endc
 .end

@@ -31,8 +31,8 @@ vc2 c2 0 0
 vc1 c1 0 0
 vc0 c0 0 0
 xdut inp inn outp outn vdd vss pd c3 c2 c1 c0 mute short bok papavol_core
-* the steps rise at 2 us; vsc sets the differential current per side, vcs the common-mode current
-vst st 0 pwl(0 0 2u 0 2.002u 1)
+* the steps rise at 1 us; vsc sets the differential current per side, vcs the common-mode current
+vst st 0 pwl(0 0 1u 0 1.002u 1)
 vsc sc 0 0
 vcs cs 0 0
 binp 0 xdut.vip i = v(st)*v(sc)
@@ -49,7 +49,8 @@ set num_threads=1
 * linear solver KLU (design notes, fourth round)
 option klu
 * steps of at most 5 ns: in mute at tt the differential overshoot reads 5.35% with 2 ns steps, 5.64%
-* with 5 ns, 9.12% with 20 ns
+* with 5 ns, 9.12% with 20 ns; read 4.5 to 5 us after the step, within 0.004% of the figures read 7.5 to 8 us
+* after it (design notes, fifth round)
 let vh = @vdd[dc]
 * codes 0000..1000, mute, mute with SHORT closed
 compose b3 values 0 0 0 0 0 0 0 0 1 0 0
@@ -77,10 +78,10 @@ while k < 11
   if k < 10
     alter vsc dc = 10m/(const.rf[k] + 3k)
     alter vcs dc = 0
-    tran 2n 10u 1u 5n
+    tran 2n 6u 0.5u 5n
     let vd = v(outp) - v(outn)
-    meas tran v0 avg vd from=1.5u to=2u
-    meas tran v1 avg vd from=9.5u to=10u
+    meas tran v0 avg vd from=0.5u to=1u
+    meas tran v1 avg vd from=5.5u to=6u
     let y = (vd - v0)/(v1 - v0)
     let const.ov[k] = 100*(vecmax(y) - 1)
     let o = const.ov[k]
@@ -91,10 +92,10 @@ while k < 11
 * common-mode step: 40 nA into the reference node
   alter vsc dc = 0
   alter vcs dc = 40n
-  tran 2n 10u 1u 5n
+  tran 2n 6u 0.5u 5n
   let vc = (v(outp) + v(outn))/2
-  meas tran c0 avg vc from=1.5u to=2u
-  meas tran c1 avg vc from=9.5u to=10u
+  meas tran c0 avg vc from=0.5u to=1u
+  meas tran c1 avg vc from=5.5u to=6u
   let yc = (vc - c0)/(c1 - c0)
   let const.cov[k] = 100*(vecmax(yc) - 1)
   let o = const.cov[k]
