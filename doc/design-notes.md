@@ -825,3 +825,17 @@ signoff's 60-minute time-out, so the fault check as a whole reported an error th
 - **The loop bench's records from 10 to 6 us** (step at 1 us, settled value at 5.5 to 6 us): a scratch
   copy of its tt run on the final core gave every differential figure within 1e-5 % and every
   common-mode figure within 0.004 % of the 10 us records; 402 s against 729 s.
+- **The wake-up sequencer miscounts at ff in mismatch samples** (`signoff sim signoff/papavol.toml wake
+  --corner ss,ff --samples 10 -j 8`, 2026-12-24 00:15 to 00:31 UTC; CI runs the wake_mismatch row at tt
+  only). At ss the ten samples woke in 16.18 to 16.21 us. At ff samples 2, 6 and 9 never released MUTE
+  within the record (no value), sample 3 read 40 us, the others 7.5 to 13.5 us where the nominal ff run
+  gives 8.5 us: SHORT's release, which the counter makes at the count of 8, came late or never. A
+  scratch copy of ff sample 6 with the counter's nets saved counted 1, 1, 1, 4, 6, 1, ... with the
+  bench's 20 ns largest step and 1, 4, 6, 4, 6, 2, 4, 6, ... with 2 ns, so the bench's time step alone
+  does not explain it. With 2 ns, cnt[1] (a sky130_fd_sc_hd__dfrtp_1 of the routed logic, its clock from a clkbuf_4
+  leaf) rose 0.5 us after the rising clock edge that should have set it, a fraction of a nanosecond
+  before the next falling edge of CLK reached the logic, with its clock pin still high. Cause not found:
+  a latch left balanced at the rising edge that resolved late, or the cell failing at its mismatch
+  draw; the cell's latch nodes were not saved. The ss case with slow CLK edges (third round, "counted at
+  falling CLK edges too") may be the same effect rather than the time step alone. Not fixed in this
+  round; on signoff/pending.
