@@ -20,8 +20,7 @@ xdut inp inn outp outn vdd vss pd c3 c2 c1 c0 mute short bok papavol_core
 
 .control
 set num_threads=1
-* linear solver KLU (design notes, fourth round)
-option klu
+* linear solver Sparse 1.3: under KLU ss sample 6 lost its operating point (design notes, fifth round)
 op
 let vos_out_mv = 1000*abs(v(outp) - v(outn))
 let ocm_mv = 1000*(v(outp) + v(outn))/2

@@ -54,7 +54,7 @@ leaves a binding row without margin; *low* costs margin or coverage.
      - high
      - phase margin 60 degrees at every code and in mute; Cf
      - locked row stability (differential small-step overshoot, 20 pF per output)
-     - met: 6.54 / 5.52 / 7.79% at tt / ss / ff over every code and mute (ss from `signoff sim signoff/papavol.toml loop --corner ss` on commit cf47faa, 20:39 UTC) (run A: `signoff run signoff/papavol.toml`, clean clone of commit 1203e84, 2026-12-23 19:24 UTC)
+     - met: 5.79 / 4.81 / 7.41% at tt / ss / ff over every code and mute (run C: `.ci/run` on a clean clone of commit 82fbbf2, 2026-12-24 01:48 UTC)
    * - R6
      - loop gain at 3 kHz too low at ss
      - medium
@@ -108,14 +108,18 @@ leaves a binding row without margin; *low* costs margin or coverage.
        source split into a fixed part from a filtered copy of IBP and a small CMFB-driven part
      - locked rows cm_stability and wake_time; loop.cm_pm_min_deg printed; project row
        wake_mismatch (10 samples a corner); wake.cm_exc_mv printed
-     - cm_stability **missed**: up to 17.2 / 24.5 / 17.3% at tt / ss / ff (ss from a loop run on commit cf47faa), CM margin down to 54.6 / 48.3 / 54.8 degrees; wake 15.8 / 16.2 / 14.5 us, in 10 mismatch samples 15.8 us worst (run A); CM
-       excursion from PD's release to MUTE's release 822 / 762 / 874 mV (the outputs still swing while shorted) (datasheet curve run, 2026-12-23 19:36 UTC); switch-mirror bleeds added (design notes, fourth round)
+     - cm_stability met: 4.65 / 7.88 / 3.04% at tt / ss / ff, CM margin at least 69.9 / 63.9 / 70.7
+       degrees; wake 15.9 / 16.2 / 14.6 us, in 10 mismatch samples at tt 15.9 us worst (run C: `.ci/run` on a clean clone of commit 82fbbf2, 2026-12-24 01:48 UTC); the
+       wiring of the drawn core had cost 18 degrees (design notes, fifth round). wake_mismatch runs at tt
+       only in CI; at ff 3 of 10 samples gave no value in a design run (the wake-up counter miscounts;
+       pending). CM excursion from PD's release to MUTE's release 822 / 762 / 874 mV on the earlier core
+       (datasheet curve run, 2026-12-23 19:36 UTC)
    * - R14
      - output common mode 111 to 221 mV off with the source at a rail; CMFB tail out of saturation
      - medium
      - the neutral hand-over of R13; CMFB sense pair with headroom at ss
      - project rows wake_cm_source_vss and wake_cm_source_vdd (at most 20 mV)
-     - **missed**: 28.1 / 8.0 mV (tt), 37.0 / 38.4 mV (ss), 16.7 / 10.5 mV (ff) with the source at VSS / VDD; pending (run A)
+     - **missed**: 27.8 / 8.7 mV (tt), 36.8 / 39.3 mV (ss), 16.1 / 11.2 mV (ff) with the source at VSS / VDD; pending (run C: `.ci/run` on a clean clone of commit 82fbbf2, 2026-12-24 01:48 UTC)
    * - R15
      - no bench excited the common-mode loop; sources of 0 Ohm; 20 pF to VSS in one bench only
      - high

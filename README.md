@@ -54,45 +54,45 @@ bias currents between the blocks: `doc/interfaces.md`. The drawn amplifier:
 
 ## Results
 
-Figures of the runs named here, all on 2026-12-23, the amplifier extracted from its layout (the drawn
-core with the switch-mirror bleeds), the other cells from their schematics. "Run A" is `signoff run
-signoff/papavol.toml` on a clean clone of commit 1203e84, 19:24 to 20:31 UTC (same circuit as this
-commit; KLU was then set for every simulation, which runs no .noise, so the model and noise rows gave no
-value in it, loop at ss timed out at 20 minutes, and one ss gains sample's operating point failed);
-"run B" is `signoff sim signoff/papavol.toml model noise --corner tt,ss,ff --samples 0 -j 3` on commit
-cf47faa, 20:39 to 20:44 UTC. The datasheet, [doc/datasheet.md](doc/datasheet.md), holds min/typ/max of
-every row of run A. Nothing here is signed off.
+Figures of the runs named here, the amplifier extracted from its layout (the drawn core of the fifth
+round in `doc/design-notes.md`), the other cells from their schematics. "Run C" is `.ci/run` on a clean
+clone of commit 82fbbf2, 2026-12-24 01:48 to 02:41 UTC (the circuit of this commit; spec took 2803 s):
+its `signoff run signoff/papavol.toml` ended SIGNOFF FAIL because the offset deck, then on KLU, lost the
+operating point of ss sample 6; "run D" is the offset bench on Sparse 1.3 as committed now (`signoff sim
+signoff/papavol.toml offset --corner tt,ss,ff -j 8`, 02:43 to 02:46 UTC, all 90 samples). The
+datasheet, [doc/datasheet.md](doc/datasheet.md), is still the one of the core before the fifth round
+(on signoff/pending). Nothing here is signed off.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| step error (binding) | at most 0.1 dB | 0.0350 worst of 30 samples | 0.0350 worst of 30 samples (`signoff sim signoff/papavol.toml gains --corner ss --samples 30` on commit cf47faa, 20:39 to 21:04 UTC; in run A one sample gave no value under KLU) | 0.0350 worst of 30 samples | met where measured (run A) |
-| offset at 0 dB (binding) | at most 10 mV | 6.86 worst over 90 samples at tt, ss and ff | | | met (run A) |
-| gm flatness, extracted core (binding) | at most 20% | 14.4 | 15.8 | 14.1 | met (run A; `signoff run signoff/papavol_amp.toml` of 19:24 UTC: SIGNOFF PASS) |
-| THD, 1 kHz, 0 dB, 2 Vpp (binding) | at most -80 dB | -99.5 | -97.2 | -88.6 | met (run A) |
-| wake time (binding) | at most 40 us | 15.8 | 16.2 | 14.5 | met (run A) |
-| quiescent current (binding, tt) | at most 160 uA | 130.9 | | | met (run A) |
-| power-down current (binding, ff) | at most 1 uA | | | 0.545 | met (run A) |
-| function, walk through the codes (binding) | at most 0.1 dB | 0.0255 | 0.0255 | 0.0255 | met (run A) |
-| stability, differential (binding) | at most 8.8% | 6.54 | 5.52 | 7.79 | met (run A; ss from `signoff sim signoff/papavol.toml loop --corner ss` on commit cf47faa, 20:39 to 20:51 UTC) |
-| common-mode stability (binding) | at most 8.8% | 17.2 | 24.5 | 17.3 | **missed**, pending (run A; ss as the row above) |
-| start-up of the bias (binding) | at most 40 us | 1.77 | 2.32 | 1.53 | met (run A) |
-| model agreement (binding) | at most 0.03 dB | 0.000054 | 0.000087 | 0.000199 | met (run B) |
-| model's own step error (project) | at most 0.1 dB | 0.0255 | 0.0255 | 0.0256 | met (run B) |
-| logic bench, reset test (binding) | 0 failures, 0 unknown | 0, 0 | | | met (run A) |
-| setup / hold slack, route violations (binding) | at least 0 / at least 0 / 0 | 9.20 ns / 0.191 ns / 0 | | | met (run A: the flow's slow and fast corners) |
-| mute attenuation at 1 kHz / DC, every mute code (project) | at least 90 / 90 dB | 119.4 / 93.7 | 118.9 / 85.3 | 109.3 / 96.1 | **missed at DC at ss**, pending (run A) |
-| noise (stretch) | at most 25 uVrms | 26.1 | 24.4 | 27.5 | missed at tt and ff, pending (run B) |
-| wake step (stretch) | at most 5 mV | 61.8 | 59.0 | 29.4 | missed, pending (run A) |
-| R4 switch on-resistance (project) | at most 10 kOhm | 1.58 | 4.88 | 1.13 | met (run A) |
-| R7 0 dB gain change at 0.1/0.9 VDD source CM (project) | at most 0.01 dB | 0.0048 | 0.0056 | 0.0164 | missed at ff, pending (run A) |
-| R14 output CM after wake-up, source at VSS / VDD (project) | at most 20 mV | 28.1 / 8.0 | 37.0 / 38.4 | 16.7 / 10.5 | **missed**, pending (run A) |
-| R8 output in power-down (project) | at most 5 mV | 0.137 | 0.517 | 0.101 | met (run A) |
-| R20 wake time with slow CLK edges, 1 kOhm and 1 pF (project) | at most 40 us | 14.8 | no value: SHORT never released (a time-step artifact, see the design notes) | 15.5 | **open at ss**, pending (run A) |
-| R13 wake time in 10 mismatch samples (project) | at most 40 us | 15.8 worst | | | met (run A) |
-| R16 pair gm/Id at VDD/2, n / p (review) | at most 12 /V | 11.6 / 20.1 | 14.2 / 21.6 | 10.3 / 17.8 | missed, pending (`amp_op --schematic`, 06:15 UTC, before the bleeds) |
+| step error (binding) | at most 0.1 dB | 0.0350 worst of 30 samples | 0.0351 worst of 30 | 0.0350 worst of 30 | met (run C) |
+| offset at 0 dB (binding) | at most 10 mV | 7.55 worst over 90 samples at tt, ss and ff | | | met (run D) |
+| gm flatness, extracted core (binding) | at most 20% | 14.4 | 15.8 | 14.0 | met (run C; `signoff run signoff/papavol_amp.toml`: SIGNOFF PASS) |
+| THD, 1 kHz, 0 dB, 2 Vpp (binding) | at most -80 dB | -99.2 | -97.0 | -88.1 | met (run C) |
+| wake time (binding) | at most 40 us | 15.9 | 16.2 | 14.6 | met (run C) |
+| quiescent current (binding, tt) | at most 160 uA | 130.9 | | | met (run C) |
+| power-down current (binding, ff) | at most 1 uA | | | 0.545 | met (run C) |
+| function, walk through the codes (binding) | at most 0.1 dB | 0.0255 | 0.0255 | 0.0255 | met (run C) |
+| stability, differential (binding) | at most 8.8% | 5.79 | 4.81 | 7.41 | met (run C) |
+| common-mode stability (binding) | at most 8.8% | 4.65 | 7.88 | 3.04 | met (run C; common-mode margin at least 69.9 / 63.9 / 70.7 degrees) |
+| start-up of the bias (binding) | at most 40 us | 1.76 | 2.28 | 1.43 | met (run C) |
+| model agreement (binding) | at most 0.03 dB | 0.00013 | 0.00015 | 0.00020 | met (run C) |
+| model's own step error (project) | at most 0.1 dB | 0.0255 | 0.0255 | 0.0256 | met (run C) |
+| logic bench, reset test (binding) | 0 failures, 0 unknown | 0, 0 | | | met (run C) |
+| setup / hold slack, route violations (binding) | at least 0 / at least 0 / 0 | 9.20 ns / 0.191 ns / 0 | | | met (run C: the flow's slow and fast corners) |
+| mute attenuation at 1 kHz / DC, every mute code (project) | at least 90 / 90 dB | 119.1 / 119.1 | 118.7 / 86.7 | 108.7 / 88.2 | **missed at DC at ss and ff**, pending (run C) |
+| noise (stretch) | at most 25 uVrms | 27.0 | 25.1 | 28.6 | missed, pending (run C) |
+| wake step (stretch) | at most 5 mV | 12.1 | 21.2 | 7.3 | missed, pending (run C) |
+| R4 switch on-resistance (project) | at most 10 kOhm | 1.58 | 4.88 | 1.13 | met (run C) |
+| R7 0 dB gain change at 0.1/0.9 VDD source CM (project) | at most 0.01 dB | 0.0049 | 0.0056 | 0.0172 | missed at ff, pending (run C) |
+| R14 output CM after wake-up, source at VSS / VDD (project) | at most 20 mV | 27.8 / 8.7 | 36.8 / 39.3 | 16.1 / 11.2 | **missed**, pending (run C) |
+| R8 output in power-down (project) | at most 5 mV | 0.137 | 0.517 | 0.101 | met (run C) |
+| R20 wake time with slow CLK edges, 1 kOhm and 1 pF (project) | at most 40 us | 15.8 | no value: SHORT never released | 15.5 | **open at ss**, pending (run C) |
+| R13 wake time in 10 mismatch samples (project) | at most 40 us | 15.9 worst | 16.2 worst (design run) | 3 of 10 gave no value (design run) | tt met (run C); ss and ff outside CI, ff **missed**, pending (`signoff sim signoff/papavol.toml wake --corner ss,ff --samples 10`, 2026-12-24 00:15 UTC, the core with the CMFB at 8 uA) |
+| R16 pair gm/Id at VDD/2, n / p (review) | at most 12 /V | 11.6 / 20.1 | 14.2 / 21.6 | 10.3 / 17.8 | missed, pending (`amp_op --schematic`, 2026-12-23 06:15 UTC) |
 
-The drawn amplifier with the bleeds (`make layout`, 2026-12-23 17:31 UTC, and run A's `signoff run
-signoff/papavol_amp.toml`, SIGNOFF PASS): 250.70 x 268.23 um, DRC clean, LVS matched, capacitance
+The drawn amplifier (`make layout`, 2026-12-24 01:43 UTC, and run C's `signoff run
+signoff/papavol_amp.toml`, SIGNOFF PASS): 260.50 x 297.62 um, DRC clean, LVS matched, capacitance
 extracted; the planted layout fault is caught by LVS.
 The supply cases of R9 and R17 (1 ms ramp, dip) run outside CI; their figures are in
 `doc/design-notes.md`. `signoff/pending` lists every row not met or not built.

@@ -802,11 +802,11 @@ signoff's 60-minute time-out, so the fault check as a whole reported an error th
   Common-mode margins in mute then 71.4 / 65.4 / 71.9 degrees. The core grew from 250.70 x 268.23 to
   260.50 x 297.62 um; DRC and LVS clean (`signoff run signoff/papavol_amp.toml`: SIGNOFF PASS, gm
   flatness 15.9% worst).
-- **The loop bench on that core** (`signoff sim signoff/papavol.toml loop --corner tt,ss,ff --samples 0
-  -j 3`, 2026-12-23 23:51 to 2026-12-24 00:08 UTC): stability 5.88 / 4.91 / 7.43% and cm_stability
-  4.12 / 7.28 / 2.66% at tt / ss / ff, both met; common-mode margin at least 71.4 / 65.4 / 71.9 degrees.
-  These close the three attempts recorded in the third round.
-- **What moved with it** (`signoff sim signoff/papavol.toml wake iq wake_source_rails gain_source_cm
+- **The loop bench on that core** (first version, with fix (1); `signoff sim signoff/papavol.toml loop
+  --corner tt,ss,ff --samples 0 -j 3`, 2026-12-23 23:51 to 2026-12-24 00:08 UTC): stability 5.88 / 4.91
+  / 7.43% and cm_stability 4.12 / 7.28 / 2.66% at tt / ss / ff, both met; common-mode margin at least
+  71.4 / 65.4 / 71.9 degrees.
+- **What moved with it** (first version; `signoff sim signoff/papavol.toml wake iq wake_source_rails gain_source_cm
   --corner tt,ss,ff --samples 0 -j 5`, 2026-12-23 23:51 UTC to 2026-12-24 00:07 UTC): iq 134.8 uA at
   tt (130.9 before; the CMFB's added 4 uA); wake 15.8 / 16.2 / 8.5 us (ff 14.5 before); wake step 13.6 /
   37.3 / 7.6 mV (61.8 / 59.0 / 29.4 before, stretch limit 5 mV); gain_source_cm 0.0049 / 0.0056 /
@@ -839,3 +839,27 @@ signoff's 60-minute time-out, so the fault check as a whole reported an error th
   draw; the cell's latch nodes were not saved. The ss case with slow CLK edges (third round, "counted at
   falling CLK edges too") may be the same effect rather than the time step alone. Not fixed in this
   round; on signoff/pending.
+- **Fix (1) withdrawn: a second operating point with the outputs at VDD.** `.ci/run` on a clean clone
+  of commit 89a4f98 (2026-12-24 00:31 to about 01:45 UTC; other simulations ran beside it part of the
+  time, and spec took 4037 s): step_error 0.1219 dB at ss sample 30 (limit 0.1), and function gave no
+  value at ss (walk passed its 20 minutes). In that sample seven of the nine gains points came from
+  ngspice's transient fallback, and at codes 0111 and above that point had both outputs at 1.62 V
+  (VDD), the inputs at 1.55 V and CMC at 0.25 V, the CMFB at the end of its range (scratch `op` of
+  that run's deck at code 0111). The same deck with the CMFB's currents of before (tail 4 uA, MCN1 and
+  MCN2 1/2, MCNF 2.6/2, so MCX at 2:1) found the right point (outputs 0.77 V, -20.95 dB), with MPSC and
+  MCD at 3/2 or at 6/4 alike; with the CMFB at 8 uA it latched either way, and a sense pair twice as
+  wide did not help. Why the CMFB at twice the current and a 1:1 MCX loses that range was not found.
+  Fix: fix (1) undone (commit 82fbbf2); the common-mode margins in mute from the scratch .ac on the
+  extraction with fix (1), its CMFB devices set back in the netlist: 65.7 / 64.6 / 68.0 degrees at tt /
+  ss / ff (71.4 / 65.4 / 71.9 with fix (1)); the sign-off run of the final commit has the bench's
+  figures. walk may take 40 minutes.
+- **The sign-off run of the final core** (`.ci/run` on a clean clone of commit 82fbbf2, 2026-12-24
+  01:48 to 02:41 UTC, nothing else running; spec 2803 s, the whole CI 52.5 minutes): step error worst
+  0.0351 dB over 90 samples; stability 5.79 / 4.81 / 7.41% and cm_stability 4.65 / 7.88 / 3.04% at tt
+  / ss / ff (common-mode margin at least 69.9 / 63.9 / 70.7 degrees); wake 15.9 / 16.2 / 14.6 us; iq
+  130.9 uA; THD -99.2 / -97.0 / -88.1 dB; noise 27.0 / 25.1 / 28.6 uVrms; wake step 12.1 / 21.2 / 7.3 mV;
+  mute at DC 119.1 / 86.7 / 88.2 dB. It ended SIGNOFF FAIL on one item: the offset deck, on KLU, lost
+  the operating point of ss sample 6 ("Transient op failed, timestep too small"). The same deck on Sparse
+  1.3 found it (4.917 mV; scratch copy of that run's deck); KLU with `noopiter` did not. Fix: the offset
+  bench on Sparse 1.3; all 90 samples then (`signoff sim signoff/papavol.toml offset --corner tt,ss,ff
+  -j 8`, 02:43 to 02:46 UTC): worst 7.55 mV (ff sample 5).
