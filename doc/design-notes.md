@@ -787,7 +787,7 @@ signoff's 60-minute time-out, so the fault check as a whole reported an error th
   (183 fF of wiring against about 60 fF of devices, its pole near 10 MHz) 6 degrees, the CMC node
   4.5, the fixed folding sources' gate VPF 5.5 (78 fF to OUTP and OUTN: the filter capacitor's top
   plate shared the outputs' channel, and VPF's spine ran between the outputs' spines), at ss in mute
-  also the n switch's copy node NCN 3.6 (31.7 fF to CMN on the next spine and track).
+  also the n switch's copy node NCN 3.6 (42 fF to CMN on the next spine and track).
 - **Fixes** (each measured in the same scratch deck, then on a new extraction):
   (1) the CMFB at twice the current with the same gain: tail MCST 24/2 (8 uA), load diodes MCN1 and
   MCN2 2/2, MCNF 5.2/2, MCX unchanged; (2) MPSC and MCD 3/2 instead of 6/4 (same W/L, a quarter of
