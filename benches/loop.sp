@@ -49,8 +49,8 @@ set num_threads=1
 * linear solver KLU (design notes, fourth round)
 option klu
 * steps of at most 5 ns: in mute at tt the differential overshoot reads 5.35% with 2 ns steps, 5.64%
-* with 5 ns, 9.12% with 20 ns; read 4.5 to 5 us after the step, within 0.004% of the figures read 7.5 to 8 us
-* after it (design notes, fifth round)
+* with 5 ns, 9.12% with 20 ns; read 4.5 to 5 us after the step, within 0.004% of the figures read
+* 7.5 to 8 us after it (design notes, fifth round)
 let vh = @vdd[dc]
 * codes 0000..1000, mute, mute with SHORT closed
 compose b3 values 0 0 0 0 0 0 0 0 1 0 0
