@@ -27,8 +27,9 @@ xdut inp inn outp outn vdd vss pd c3 c2 c1 c0 mute short bok papavol_core
 .control
 set num_threads=1
 * operating points from gmin stepping at once: the first Newton iteration never converges on this core
-* (design notes, fifth round)
-option noopiter
+* (design notes, fifth round); KLU: the 90 samples as on Sparse 1.3 within 1e-6 dB, in less time
+* (design notes, sixth round)
+option noopiter klu
 let vh = @vdd[dc]
 compose b3 values 0 0 0 0 0 0 0 0 1
 compose b2 values 0 0 0 0 1 1 1 1 0

@@ -4,7 +4,7 @@ Papavol wake: power-down release to settled output, and the click (papavol with 
 .include ../spice/papavol.spice
 .include pins.inc
 
-.param trel=10u rclk=1 cclk=1f
+.param trel=5u rclk=1 cclk=1f
 vdd vdd 0 {vdd}
 vss vss 0 0
 * digital pins through kit buffers: 1 MHz clock, PD released at trel, code 0000
@@ -34,13 +34,16 @@ cln outn 0 20p
 
 .control
 set num_threads=1
-* linear solver KLU (design notes, fourth round)
-option klu
+* linear solver KLU (design notes, fourth round); trtol=1: at the default 7 the routed logic's flip-flops
+* took the wrong state within one time step at ff (design notes, sixth round)
+option klu trtol=1
 save outp outn clk xdut.mute xdut.short xdut.bok
-* record: the release, the 40 us of the limit, and 10 us more; the settled value is the last 2 us
-tran 20n 50u 0 20n
+* record: 5 us of power-down, then 25 us; the settled value is the last 2 us, so a wake-up later than
+* 23 us gives no figure (the limit is 40 us; the record is kept short for CI's time: its length
+* adds about 8 s a microsecond at trtol=1)
+tran 20n 30u 0 20n
 let vh = @vdd[dc]
-let trel = 10u
+let trel = 5u
 let vd = v(outp) - v(outn)
 let vc = (v(outp) + v(outn))/2
 * the waveform for the datasheet's plot, in the run folder
@@ -49,11 +52,16 @@ wrdata wake_wave.txt vd vc v(xdut.mute) v(xdut.short)
 meas tran tmute when v(xdut.mute) = 0.9 fall=last
 meas tran tbok when v(xdut.bok) = 0.9 rise=last
 meas tran tshort when v(xdut.short) = 0.9 fall=last
-meas tran vfin avg vd from=48u to=50u
-meas tran vcfin avg vc from=48u to=50u
+meas tran vfin avg vd from=28u to=30u
+meas tran vcfin avg vc from=28u to=30u
 * settled: the mean of the last 2 us; wake: the later of MUTE's release and the last entry into +-1%
 let out = abs(vd - vfin) gt 0.01*abs(vfin)
 let tset = vecmax(time*out)
+* an output still leaving the band in the last 2 us has not settled: no figure
+if tset > 28u
+  echo "wake: the output has not settled by the end of the record"
+  quit 1
+end
 let twake = tset
 if tmute > tset
   let twake = tmute

@@ -150,7 +150,7 @@ def plots(curves):
     ax.plot(us, vc, lw=1, label="output common mode")
     ax.plot(us, [m / 1.8 * 0.2 - 0.3 for m in mute], lw=0.8, label="MUTE (scaled)")
     ax.plot(us, [s / 1.8 * 0.2 - 0.6 for s in short], lw=0.8, label="SHORT (scaled)")
-    ax.set(xlabel="time, us (PD released at 10 us)", ylabel="V", title="Wake-up, code 0000, 0.5 V DC input (tt)")
+    ax.set(xlabel="time, us (PD released at 5 us)", ylabel="V", title="Wake-up, code 0000, 0.5 V DC input (tt)")
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=6)
     figs.append(("datasheet_wake.png", fig, "wake-up waveform, tt: the same curve run"))

@@ -863,3 +863,71 @@ signoff's 60-minute time-out, so the fault check as a whole reported an error th
   1.3 found it (4.917 mV; scratch copy of that run's deck); KLU with `noopiter` did not. Fix: the offset
   bench on Sparse 1.3; all 90 samples then (`signoff sim signoff/papavol.toml offset --corner tt,ss,ff
   -j 8`, 02:43 to 02:46 UTC): worst 7.55 mV (ff sample 5).
+
+## Sixth round (2026-12-24, morning): the wake-up sequencer's miscounts, CI's time
+
+- **The wake-up counter's miscount at ff comes from the simulation, not from the logic** (review R13's
+  wake_mismatch at ff; fifth round's note). A scratch copy of ff sample 6 of the wake bench (16 us, 2 ns
+  largest step) with the nets of cnt[1]'s flip-flop saved (a sky130_fd_sc_hd__dfrtp_1 of the routed
+  logic): between two saved time points 0.27 ns apart, during the pad cell's falling CLK edge and before
+  the flip-flop's own clock pin had moved, its master node, its slave node and its output jumped to the
+  other state, and with them its D input (the half adder's sum of cnt[0] and cnt[1]). The flip-flop's
+  clock and D had been steady for 0.5 us. Reading: the step's equations had two solutions for the
+  flip-flop's latches and Newton's iteration took the wrong one. Sparse 1.3 in place of KLU gave the
+  same miscount; Gear integration miscounted too; a clock source with breakpoints every 50 ps through
+  each edge (PWL, repeated) miscounted and ran 3.6 times as long. A tighter time-step control counted
+  right: trtol=1, trtol=2, trtol=3 and reltol=1e-4 each gave the counts 1, 2, 3 at the rising edges of
+  that sample (default trtol 7: 1, 3, 4, 5, 6 with counts at falling edges).
+- **trtol=3 is not enough.** `signoff sim signoff/papavol.toml wake --corner ss,ff --samples 10 -j 8`
+  with the bench at `trtol=3` (2026-12-24 05:27 to 05:50 UTC, scratch copy of main): ss nominal and all
+  ten samples 16.18 to 16.21 us; ff nominal 15.55 us where CI had read 14.6 us (MUTE one count early
+  there: the CI figure at ff came from a miscount); at ff samples 1 and 6 the gain code register flipped
+  at falling CLK edges every 3 us, so the output never settled, yet the bench read 40.0 us (met, at the
+  limit); samples 9 and 10 stayed at the mute code; sample 8 released MUTE 1 us early; slow clock: ss
+  released MUTE at 10.5 us (early), ff at 29.5 us (late).
+- **The bench read an output that never settled as 40 us, which meets the limit.** The last exit from
+  the 1% band was the record's last point (50 us), 40 us after the release. Fix: an output still leaving
+  the band in the last 2 us of the record (the settled value's own window) gives no figure ("the output
+  has not settled by the end of the record").
+- **The wake bench at `trtol=1`** (`signoff sim signoff/papavol.toml wake --corner ff --samples 10 -j 6`
+  and `--corner ss --samples 0 -j 2`, 2026-12-24 06:02 to 06:18 UTC, scratch copy of main): ff nominal
+  15.548 us; ff samples 1 to 10 15.54 to 15.56 us except sample 8, 14.56 us with MUTE released at 13.5
+  us, a count early; ss nominal 16.199 us; ss with the slow CLK edge (14 ns at the pin): SHORT and MUTE
+  never released, no figure. Each run took 380 to 530 s under eight parallel runs, 2.2 times the
+  default's. Kept: trtol=1 in the wake bench; the other benches of the whole macro (walk,
+  wake_source_rails) keep the default, their figures do not rest on the count (walk checks that MUTE
+  falls before 39 us and reads settled gains; its code register's samples were not saved). Open: ff
+  sample 8's early count and the ss slow-clock case (wake_slow_clock, pending); the logic is
+  transistor-level in these benches, and a run of the whole macro with a step small enough for the logic
+  everywhere is far longer than CI allows.
+- **CI took 68 minutes on the project's runner** (stop 9: `.ci/run` of commit 23cd45b, 4064 s; run C of
+  the same circuit took 52.5 minutes here). The spec check's runs of run C, summed: gains 9774 s of CPU
+  (90 runs of nine operating points), wake 3203, walk 2036, loop 1759, wake_source_rails 994, offset
+  832, mute 692, thd 451, the rest under 300 each: 20,700 s in 2803 s of wall time. signoff starts the
+  runs in the order of the rows, so the gains bench's 90 runs come first whatever the configuration
+  says.
+- **The gains bench's operating points.** Every point fails ngspice's first Newton iteration even from a
+  .nodeset of 77 nodes of the amplifier and bias at their solution, and with rshunt = 1e12 (scratch
+  copies of tt sample 1 of run C); an ideal bias in place of papavol_bias did not help either, so the
+  closed loop of amplifier, strings and tap switches is what Newton cannot take from a cold start. KLU
+  in place of Sparse 1.3: tt sample 1 in 94 s against 150 s (both under the same load), no transient
+  fallback; all 90 samples (`signoff sim signoff/papavol.toml gains --corner tt,ss,ff -j 8`, 2026-12-24
+  06:18 to 06:36 UTC, scratch copy of main with the bench on KLU) within 7e-7 dB of run C's, worst
+  0.0350474 dB. Kept: the gains bench on KLU. Not kept: straight to the transient operating point
+  (gminsteps=0, srcsteps=0): 20% faster on gains, but in the loop bench at ss it moved the common-mode
+  overshoot at code 1000 from 7.36 to 8.08% (scratch copy of run C's ss deck): the transient operating
+  point is not settled to the loop bench's resolution.
+- **The same flip at tt without mismatch, on the slow CLK edge.** The wake bench at trtol=1 with the
+  slow edge (1 kOhm, 1 pF) at tt gave no value (`signoff sim signoff/papavol.toml wake --corner tt
+  --samples 0 -j 2`, 06:37 to 06:45 UTC; with the default trtol the same case read 15.8 us in run C). A
+  scratch copy with the logic's nets saved: the synchroniser and the clock gate worked, but cnt[0] fell
+  from 1.80 to 0.21 V within one 0.33 ns step on each rising CLK edge, about 0.5 ns before the clock
+  buffers switched, while the pin's slow edge was at 0.74 to 0.81 V, the clock buffers' outputs still
+  low, and the flip-flop's clock, reset and D pins unchanged; the counter went 0, 1, 0, 1 and SHORT was
+  never released. The same mechanism as at ff: within a step, the transistor-level flip-flop lands on
+  its other state.
+- **The wake record from 50 to 30 us.** A scratch copy of the tt run at trtol=1: 407 s with the 45 us
+  record, 285 s with 30 us; the run's time grows with the record (the clock keeps running after the
+  wake-up). Now 5 us of power-down before the release (the power-down output is a steady state by then)
+  and 25 us after it, the settled value read over the last 2 us: a wake-up later than 23 us gives no
+  figure, which is stricter than the 40 us limit; the figures met so far are 14.5 to 16.3 us.
