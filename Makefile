@@ -82,8 +82,8 @@ longfft: netlist logic $(GDS)
 	  build/sim/longfft/spec/model/tt build/sim/longfft/spec/model/ss build/sim/longfft/spec/model/ff
 # the datasheet: the curve runs, then doc/datasheet.md and its plots from the last sign-off runs
 # (make signoff) and the long records (make longfft); matplotlib is needed for the plots
-# (the curve run exits 1 while a row it prints is missed, wake_slow_clock at ss today: the script reads
-# each curve it plots and stops when one is missing)
+# (the curve run exits 1 while a row it prints is missed, wake_slow_clock at tt and ss today: the
+# script reads each curve it plots and stops when one is missing)
 datasheet: netlist logic $(GDS)
 	-signoff sim tests/cases/design_runs.toml bode gm wake --corner tt,ss,ff --samples 0 --out build/datasheet
 	$(PYTHON) scripts/datasheet.py --curves build/datasheet

@@ -54,7 +54,7 @@ leaves a binding row without margin; *low* costs margin or coverage.
      - high
      - phase margin 60 degrees at every code and in mute; Cf
      - locked row stability (differential small-step overshoot, 20 pF per output)
-     - met: 5.79 / 4.81 / 7.41% at tt / ss / ff over every code and mute (run C: `.ci/run` on a clean clone of commit 82fbbf2, 2026-12-24 01:48 UTC)
+     - met: 5.79 / 4.81 / 7.41% at tt / ss / ff over every code and mute (run F: `.ci/run` on a clean clone of commit 9dff842, 2026-12-24 07:02 UTC)
    * - R6
      - loop gain at 3 kHz too low at ss
      - medium
@@ -109,17 +109,20 @@ leaves a binding row without margin; *low* costs margin or coverage.
      - locked rows cm_stability and wake_time; loop.cm_pm_min_deg printed; project row
        wake_mismatch (10 samples a corner); wake.cm_exc_mv printed
      - cm_stability met: 4.65 / 7.88 / 3.04% at tt / ss / ff, CM margin at least 69.9 / 63.9 / 70.7
-       degrees; wake 15.9 / 16.2 / 14.6 us, in 10 mismatch samples at tt 15.9 us worst (run C: `.ci/run` on a clean clone of commit 82fbbf2, 2026-12-24 01:48 UTC); the
-       wiring of the drawn core had cost 18 degrees (design notes, fifth round). wake_mismatch runs at tt
-       only in CI; at ff 3 of 10 samples gave no value in a design run (the wake-up counter miscounts;
-       pending). CM excursion from PD's release to MUTE's release 822 / 762 / 874 mV on the earlier core
-       (datasheet curve run, 2026-12-23 19:36 UTC)
+       degrees; wake 15.85 / 16.20 / 15.55 us, in 10 mismatch samples at tt 15.85 us worst (run F:
+       `.ci/run` on a clean clone of commit 9dff842, 2026-12-24 07:02 UTC); the wiring of the drawn
+       core had cost 18 degrees (design notes, fifth round). wake_mismatch runs at tt only in CI; in
+       design runs at ff 9 of 10 samples 15.54 to 15.56 us and sample 8 14.56 us on a miscount of the
+       simulated logic, at ss 16.18 to 16.21 us (pending; design notes, sixth round: the wake bench
+       now runs at trtol=1, at the default the transistor-level flip-flops took wrong states).
+       CM excursion from PD's release to MUTE's release 834 / 760 / 891 mV (run F)
    * - R14
      - output common mode 111 to 221 mV off with the source at a rail; CMFB tail out of saturation
      - medium
      - the neutral hand-over of R13; CMFB sense pair with headroom at ss
      - project rows wake_cm_source_vss and wake_cm_source_vdd (at most 20 mV)
-     - **missed**: 27.8 / 8.7 mV (tt), 36.8 / 39.3 mV (ss), 16.1 / 11.2 mV (ff) with the source at VSS / VDD; pending (run C: `.ci/run` on a clean clone of commit 82fbbf2, 2026-12-24 01:48 UTC)
+     - **missed**: 27.8 / 8.7 mV (tt), 36.8 / 39.3 mV (ss), 16.1 / 11.2 mV (ff) with the source at
+       VSS / VDD; pending (run F: `.ci/run` on a clean clone of commit 9dff842, 2026-12-24 07:02 UTC)
    * - R15
      - no bench excited the common-mode loop; sources of 0 Ohm; 20 pF to VSS in one bench only
      - high
@@ -166,10 +169,12 @@ leaves a binding row without margin; *low* costs margin or coverage.
        setup_slack and hold_slack (the flow, CLK edges of 1 to 10 ns); the logic simulated as the flow
        routed it (clock tree buffers between the pin and every flip-flop)
      - flow: setup slack 9.20 ns, hold slack 0.191 ns, no route violations (same run as R19);
-       wake_slow_clock 15.84 us at tt on the routed logic; **open at ss**: the sequencer miscounts in
-       the macro's run with the bench's 20 ns largest step, while the routed logic alone with the same
-       CLK edge at ss counts correctly with a 0.5 ns largest step and miscounts with 5 or 20 ns (design
-       notes, third round); the row's run with a fine step takes too long for CI; pending
+       **open**: in run F (`.ci/run` on a clean clone of commit 9dff842) wake_slow_clock gave no value
+       at tt, 16.21 us at ss and 9.55 us at ff on a miscount: the transistor-level flip-flops take a
+       wrong state within one time step of the whole macro's run, and which corner miscounts moves with
+       the record and the time step (design notes, sixth round); the routed logic alone with the same
+       CLK edge at ss counts correctly with a 0.5 ns largest step (third round); a run of the whole
+       macro with such a step takes too long for CI; pending
    * - case 1
      - output common mode after a wake-up with the source at a rail
      - medium

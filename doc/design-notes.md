@@ -931,3 +931,21 @@ signoff's 60-minute time-out, so the fault check as a whole reported an error th
   wake-up). Now 5 us of power-down before the release (the power-down output is a steady state by then)
   and 25 us after it, the settled value read over the last 2 us: a wake-up later than 23 us gives no
   figure, which is stricter than the 40 us limit; the figures met so far are 14.5 to 16.3 us.
+- **The click at ss reads 80 mV at the tighter time step** (stretch row wake_step, limit 5 mV): 21.2 mV
+  in run C at the default trtol, 80.1 mV at trtol=3 and 83.5 mV at trtol=1 with 10 us of power-down
+  (design runs above), 83.4 mV at trtol=1 with 5 us (the datasheet's curve run, `signoff sim
+  tests/cases/design_runs.toml bode gm wake --corner tt,ss,ff --samples 0 -j 2 --out build/datasheet`,
+  2026-12-24 07:04 to 07:37 UTC). tt 12.1 -> 12.8 mV, ff 7.3 -> 8.9 mV. The default step had under-read
+  the click at ss; the row stays a missed stretch row. The same curve run read the slow-CLK case at ss
+  as 16.21 us (counted right) where the 50 us record at trtol=1 had miscounted, at tt no value, at ff
+  9.55 us (MUTE released at 8.5 us where the count gives 14.5 us): which case miscounts moves with the
+  record, as a numerical effect would.
+- **Run F** (`.ci/run` on a clean clone of commit 9dff842, 2026-12-24 07:02 to 08:02 UTC; the
+  datasheet's curve run and `make longfft` ran beside it for its first 35 minutes, so its 59 minutes are
+  not CI's own time): SIGNOFF OPEN, "4 passed, 0 failed". Spec 3294 s; CPU summed over the runs: gains
+  11,504 s (KLU, under ten runs on eight cores), wake 4998 (16 runs of 283 to 346 s at trtol=1 on the 30
+  us record), walk 2105, loop 1998, offset 1477, wake_source_rails 1031. Figures as the README's table;
+  wake 15.85 / 16.20 / 15.55 us with MUTE at 14.50 us at every corner; wake_mismatch at tt 15.83 to
+  15.85 us; the failures are the pending rows only (gain_source_cm at ff, wake_cm_source_vss and _vdd,
+  wake_slow_clock, mute_atten_dc). The gains bench on KLU did not shorten CI by itself: the wake bench
+  at trtol=1 took back what KLU saved.
