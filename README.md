@@ -59,7 +59,9 @@ round in `doc/design-notes.md`), the other cells from their schematics. "Run F" 
 clone of commit 9dff842, 2026-12-24 07:02 to 08:02 UTC (the circuit of this commit; its `signoff run
 signoff/papavol.toml` ended SIGNOFF OPEN, spec 3294 s with the datasheet's curve run beside it for the
 first 35 minutes). The datasheet, [doc/datasheet.md](doc/datasheet.md), is made from run F, the curve
-run and `make longfft` of the same morning. Nothing here is signed off.
+run and `make longfft` of the same morning. "Run G", `.ci/run` on a clean clone of commit 4d6af9c
+(08:15 to 09:00 UTC, 44.7 minutes, nothing else running), gave the same figures. Nothing here is
+signed off.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|

@@ -880,11 +880,11 @@ signoff's 60-minute time-out, so the fault check as a whole reported an error th
   that sample (default trtol 7: 1, 3, 4, 5, 6 with counts at falling edges).
 - **trtol=3 is not enough.** `signoff sim signoff/papavol.toml wake --corner ss,ff --samples 10 -j 8`
   with the bench at `trtol=3` (2026-12-24 05:27 to 05:50 UTC, scratch copy of main): ss nominal and all
-  ten samples 16.18 to 16.21 us; ff nominal 15.55 us where CI had read 14.6 us (MUTE one count early
-  there: the CI figure at ff came from a miscount); at ff samples 1 and 6 the gain code register flipped
-  at falling CLK edges every 3 us, so the output never settled, yet the bench read 40.0 us (met, at the
-  limit); samples 9 and 10 stayed at the mute code; sample 8 released MUTE 1 us early; slow clock: ss
-  released MUTE at 10.5 us (early), ff at 29.5 us (late).
+  ten samples 16.18 to 16.21 us; ff nominal 15.55 us where run C had read 14.55 us (MUTE at 13.50 us
+  there, one count early: the CI figure at ff came from a miscount); at ff samples 1 and 6 the gain code
+  register flipped at falling CLK edges every 3 us, so the output never settled, yet the bench read 40.0
+  us (met, at the limit); samples 9 and 10 stayed at the mute code; sample 8 released MUTE 1 us early;
+  slow clock: ss released MUTE at 10.5 us (early), ff at 29.5 us (late).
 - **The bench read an output that never settled as 40 us, which meets the limit.** The last exit from
   the 1% band was the record's last point (50 us), 40 us after the release. Fix: an output still leaving
   the band in the last 2 us of the record (the settled value's own window) gives no figure ("the output
@@ -911,12 +911,13 @@ signoff's 60-minute time-out, so the fault check as a whole reported an error th
   copies of tt sample 1 of run C); an ideal bias in place of papavol_bias did not help either, so the
   closed loop of amplifier, strings and tap switches is what Newton cannot take from a cold start. KLU
   in place of Sparse 1.3: tt sample 1 in 94 s against 150 s (both under the same load), no transient
-  fallback; all 90 samples (`signoff sim signoff/papavol.toml gains --corner tt,ss,ff -j 8`, 2026-12-24
-  06:18 to 06:36 UTC, scratch copy of main with the bench on KLU) within 7e-7 dB of run C's, worst
-  0.0350474 dB. Kept: the gains bench on KLU. Not kept: straight to the transient operating point
-  (gminsteps=0, srcsteps=0): 20% faster on gains, but in the loop bench at ss it moved the common-mode
-  overshoot at code 1000 from 7.36 to 8.08% (scratch copy of run C's ss deck): the transient operating
-  point is not settled to the loop bench's resolution.
+  fallback in that sample (other samples still use it); all 90 samples (`signoff sim
+  signoff/papavol.toml gains --corner tt,ss,ff -j 8`, 2026-12-24 06:18 to 06:36 UTC, scratch copy of
+  main with the bench on KLU) within 7e-7 dB of run C's, worst 0.0350474 dB. Kept: the gains bench on
+  KLU. Not kept: straight to the transient operating point (gminsteps=0, srcsteps=0): 20% faster on
+  gains, but in the loop bench at ss it moved the common-mode overshoot at code 1000 from 7.36 to 8.08%
+  (scratch copy of run C's ss deck): the transient operating point is not settled to the loop bench's
+  resolution.
 - **The same flip at tt without mismatch, on the slow CLK edge.** The wake bench at trtol=1 with the
   slow edge (1 kOhm, 1 pF) at tt gave no value (`signoff sim signoff/papavol.toml wake --corner tt
   --samples 0 -j 2`, 06:37 to 06:45 UTC; with the default trtol the same case read 15.8 us in run C). A
@@ -949,3 +950,7 @@ signoff's 60-minute time-out, so the fault check as a whole reported an error th
   15.85 us; the failures are the pending rows only (gain_source_cm at ff, wake_cm_source_vss and _vdd,
   wake_slow_clock, mute_atten_dc). The gains bench on KLU did not shorten CI by itself: the wake bench
   at trtol=1 took back what KLU saved.
+- **Run G** (`.ci/run` on a clean clone of commit 4d6af9c, 2026-12-24 08:15 to 09:00 UTC, nothing else
+  running): "4 passed, 0 failed", SIGNOFF OPEN, 2680 s in all (run C: 3150 s), spec 2380 s (run C: 2803
+  s); every row's per-corner figure the same as run F's. The gains bench's 90 runs ended about 13
+  minutes after they began (run C: 21).
