@@ -1,16 +1,13 @@
 Papavol bode: differential gain against frequency for every code (papavol_core; a datasheet curve)
 .include ../spice/papavol_core.spice
+.include harness.inc
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 vinp sp 0 dc {vdd/2} ac 0.5
 vinn sn 0 dc {vdd/2} ac 0.5 180
-rsp sp inp 100
-rsn sn inn 100
-rl outp outn 10k
-cl outp outn 20p
-clp outp 0 20p
-cln outn 0 20p
+xsrc sp sn inp inn papavol_source
+xload outp outn 0 papavol_load
 vpd pd 0 0
 vshort short 0 0
 vmute mute 0 0

@@ -2,19 +2,16 @@ Papavol gains: the 1 kHz gain of every code and the step error (papavol_core)
 * Specification row step error; one circuit, one mismatch draw, the code changed with alter. Mute is the
 * mute bench's.
 .include ../spice/papavol_core.spice
+.include harness.inc
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 * source: common mode VDD/2, 1 V differential AC (0.5 V on each input, in antiphase), 100 Ohm per side
 vinp sp 0 dc {vdd/2} ac 0.5
 vinn sn 0 dc {vdd/2} ac 0.5 180
-rsp sp inp 100
-rsn sn inn 100
+xsrc sp sn inp inn papavol_source
 * load: 10 kOhm || 20 pF between the outputs, 20 pF from each to VSS
-rl outp outn 10k
-cl outp outn 20p
-clp outp 0 20p
-cln outn 0 20p
+xload outp outn 0 papavol_load
 vpd pd 0 0
 vshort short 0 0
 vmute mute 0 0

@@ -3,6 +3,7 @@ Papavol iq: quiescent supply current, awake and unmuted, logic included (papavol
 * MUTE has been released (PD low from the start; the drivers' own supply is apart).
 .include ../spice/papavol.spice
 .include pins.inc
+.include harness.inc
 
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
@@ -17,13 +18,9 @@ xpv1 lo v1 vdrv vss papavol_pin
 xpv0 lo v0 vdrv vss papavol_pin
 vinp sp 0 {vdd/2}
 vinn sn 0 {vdd/2}
-rsp sp inp 100
-rsn sn inn 100
+xsrc sp sn inp inn papavol_source
 xdut inp inn outp outn vdd vss pd clk v3 v2 v1 v0 papavol
-rl outp outn 10k
-cl outp outn 20p
-clp outp 0 20p
-cln outn 0 20p
+xload outp outn 0 papavol_load
 
 .control
 set num_threads=1

@@ -13,16 +13,13 @@ Papavol loop: small steps of the differential and common-mode loops at every cod
 * output common mode over the reference voltage, the common-mode loop gain is L = H/(1 - H) (unity
 * feedback: the loop senses the output common mode directly); the margin is 180 + arg(L) where |L| = 1.
 .include ../spice/papavol_core.spice
+.include harness.inc
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 vsrc src 0 {vdd/2}
-rsp src inp 100
-rsn src inn 100
-rl outp outn 10k
-cl outp outn 20p
-clp outp 0 20p
-cln outn 0 20p
+xsrc src src inp inn papavol_source
+xload outp outn 0 papavol_load
 vpd pd 0 0
 vshort short 0 0
 vmute mute 0 0

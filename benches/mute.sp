@@ -3,6 +3,7 @@ Papavol mute: attenuation of every mute code at 1 kHz and at DC (papavol_core)
 * with code 0000. Source: 1 V differential at VDD/2 common mode, 100 Ohm per side; load 10 kOhm || 20 pF
 * between the outputs and 20 pF from each to VSS. Attenuation = -20 log10 |Vout,d / Vin,d|.
 .include ../spice/papavol_core.spice
+.include harness.inc
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -10,12 +11,8 @@ vcm cm 0 {vdd/2}
 vd d 0 dc 0 ac 1
 esp sp cm d 0 0.5
 esn sn cm d 0 -0.5
-rsp sp inp 100
-rsn sn inn 100
-rl outp outn 10k
-cl outp outn 20p
-clp outp 0 20p
-cln outn 0 20p
+xsrc sp sn inp inn papavol_source
+xload outp outn 0 papavol_load
 vpd pd 0 0
 vshort short 0 0
 vmute mute 0 0

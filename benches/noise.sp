@@ -4,6 +4,7 @@ Papavol noise: differential output noise at 0 dB, 20 Hz to 20 kHz (papavol_core)
 * ideal voltage sources, which make no noise; the strings, the amplifier and the load do. The source
 * drives INP and INN through 100 Ohm per side (rsp, rsn), noiseless: source noise is excluded.
 .include ../spice/papavol_core.spice
+.include harness.inc
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -11,8 +12,7 @@ vinp srcp 0 dc {vdd/2} ac 1
 vinn srcn 0 dc {vdd/2}
 rsp srcp inp 100 noisy=0
 rsn srcn inn 100 noisy=0
-rl outp outn 10k
-cl outp outn 20p
+xload outp outn papavol_spec_load
 vpd pd 0 0
 vshort short 0 0
 vmute mute 0 0

@@ -1,14 +1,14 @@
 Papavol offset: untrimmed differential output offset at 0 dB (papavol_core)
 * Specification, offset: code 0000, both inputs at 0.9 V, no load current; |V(OUTP) - V(OUTN)| at the
 * operating point, in mV. No load is connected, so no load current flows. The source drives INP and INN
-* through 100 Ohm per side (rsp, rsn).
+* through 100 Ohm per side.
 .include ../spice/papavol_core.spice
+.include harness.inc
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 vsrc src 0 0.9
-rsp src inp 100
-rsn src inn 100
+xsrc src src inp inn papavol_source
 vpd pd 0 0
 vshort short 0 0
 vmute mute 0 0

@@ -3,10 +3,11 @@ Papavol THD: 1 kHz, 0 dB, 2 Vpp differential out into 10 kOhm || 20 pF (papavol_
 * and OUTN; harmonics 2 to 9 over the fundamental, in dB, from a settled record of whole periods.
 * The record is the last 2 ms (two periods) of a 3 ms transient, resampled every 0.25 us; each
 * harmonic is a single-bin DFT over those whole periods, so no window is needed. The source drives INP
-* and INN through 100 Ohm per side (rsp, rsn).
+* and INN through 100 Ohm per side.
 * A second copy of the same strings and tap selectors, closed by an ideal amplifier (thd_ideal_amp)
 * in place of papavol_amp, shows the bench's own floor as thd_floor_db (it must lie under -100 dB).
 .include ../spice/papavol_core.spice
+.include harness.inc
 
 .subckt thd_ideal_amp VIP VIN OUTP OUTN VDD VSS
 * ideal fully differential amplifier: a single-pole integrator, 1e9 DC gain and 10 MHz gain-bandwidth
@@ -23,8 +24,7 @@ vss vss 0 0
 * source: 1 V peak differential (2 Vpp), common mode VDD/2
 vinp srcp 0 dc {vdd/2} sin({vdd/2} 0.5 1k)
 vinn srcn 0 dc {vdd/2} sin({vdd/2} -0.5 1k)
-rsp srcp inp 100
-rsn srcn inn 100
+xsrc srcp srcn inp inn papavol_source
 vpd pd 0 0
 vshort short 0 0
 vmute mute 0 0
@@ -36,8 +36,7 @@ vc1 k1 0 {vdd*c1}
 vc0 k0 0 {vdd*c0}
 vlo lo 0 0
 xdut inp inn outp outn vdd vss pd k3 k2 k1 k0 mute short bok papavol_core
-rl outp outn 10k
-cl outp outn 20p
+xload outp outn papavol_spec_load
 
 * the floor: code 0000 selected by hand, ideal amplifier
 vhi hi 0 {vdd}

@@ -3,6 +3,7 @@ Papavol wake: power-down release to settled output, and the click (papavol with 
 * output common mode's excursion while shorted and muted (R13).
 .include ../spice/papavol.spice
 .include pins.inc
+.include harness.inc
 
 .param trel=5u rclk=1 cclk=1f
 vdd vdd 0 {vdd}
@@ -23,14 +24,10 @@ xpv0 lo v0 vdd vss papavol_pin
 * 0.5 V DC differential source at VDD/2 common mode, 100 Ohm per side
 vinp sp 0 {vdd/2+0.25}
 vinn sn 0 {vdd/2-0.25}
-rsp sp inp 100
-rsn sn inn 100
+xsrc sp sn inp inn papavol_source
 xdut inp inn outp outn vdd vss pd clk v3 v2 v1 v0 papavol
 * load: 10 kOhm || 20 pF between the outputs, 20 pF from each to VSS
-rl outp outn 10k
-cl outp outn 20p
-clp outp 0 20p
-cln outn 0 20p
+xload outp outn 0 papavol_load
 
 .control
 set num_threads=1

@@ -4,6 +4,7 @@ Papavol walk: the whole macro wakes, then VOCTL walks the codes through its regi
 * over the change of the source (the offset drops out). The mute codes 1001..1111 follow, 6 us each.
 .include ../spice/papavol.spice
 .include pins.inc
+.include harness.inc
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -27,14 +28,10 @@ xpv0 v0a v0 vdd vss papavol_pin
 * source: 0.5 V differential at VDD/2 common mode, its sign swapped 8 us into each code; 100 Ohm per side
 vinp sp 0 pulse({vdd/2+0.25} {vdd/2-0.25} 48u 100n 100n 5.9u 14u)
 vinn sn 0 pulse({vdd/2-0.25} {vdd/2+0.25} 48u 100n 100n 5.9u 14u)
-rsp sp inp 100
-rsn sn inn 100
+xsrc sp sn inp inn papavol_source
 xdut inp inn outp outn vdd vss pd clk v3 v2 v1 v0 papavol
 * load: 10 kOhm || 20 pF between the outputs, 20 pF from each to VSS
-rl outp outn 10k
-cl outp outn 20p
-clp outp 0 20p
-cln outn 0 20p
+xload outp outn 0 papavol_load
 
 .control
 set num_threads=1

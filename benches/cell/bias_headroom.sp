@@ -6,6 +6,7 @@ Papavol bias supervision: the amplifier's least working supply (papavol_core, 0 
 * VDD = 1.8 V (0 if none); amp_vmin_aol_v: the same for the amplifier's own 1 kHz gain (output over
 * the difference of its inputs) more than 3 dB from its value at 1.8 V.
 .include ../../spice/papavol_core.spice
+.include ../harness.inc
 
 vdd vdd 0 1.98
 vss vss 0 0
@@ -14,13 +15,9 @@ bsp sp 0 v = v(vdd)/2 + 0.25
 bsn sn 0 v = v(vdd)/2 - 0.25
 vap sp spa dc 0 ac 0.5
 van sn sna dc 0 ac 0.5 180
-rsp spa inp 100
-rsn sna inn 100
+xsrc spa sna inp inn papavol_source
 xdut inp inn outp outn vdd vss lo lo lo lo lo lo lo bok papavol_core
-rl outp outn 10k
-cl outp outn 20p
-clp outp 0 20p
-cln outn 0 20p
+xload outp outn 0 papavol_load
 
 .control
 set num_threads=1

@@ -4,6 +4,7 @@ Papavol model: papavol_amp with papavol_bias, open loop, loaded as in the closed
 * bench (10 kOhm || 20 pF between the outputs, 20 pF from each to VSS) and each side's string from
 * its output to the source at VDD/2, taps open (at a loop break the tap sees only the amplifier's input).
 * Operating point: input-referred offset. .noise: input-referred density of the amplifier.
+.include ../harness.inc
 vdd vdd 0 {vdd}
 vss vss 0 0
 vpd pd 0 0
@@ -16,10 +17,7 @@ cfl flf 0 1
 eip vipd 0 vol='v(vdd)/2 - 0.5*v(flf)'
 ein vin 0 vol='v(vdd)/2 + 0.5*v(flf)'
 vac vip vipd dc 0 ac 1
-rl outp outn 10k
-cl outp outn 20p
-clp outp 0 20p
-cln outn 0 20p
+xload outp outn 0 papavol_load
 vsrc src 0 dc {vdd/2}
 xsp src outn tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 vss papavol_string
 xsn src outp tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 vss papavol_string

@@ -58,12 +58,12 @@ deck = "benches/cell/amp_op.sp"
 # the supply cases of reviews R9 and R17: 20 to 60 minutes a corner, kept out of CI (signoff/pending)
 [[bench]]
 name = "wake_vdd_ramp"
-deck = "tests/cases/wake_vdd_ramp.sp"
+deck = "benches/wake_vdd_ramp.sp"
 minutes = 150
 
 [[bench]]
 name = "wake_vdd_dip"
-deck = "tests/cases/wake_vdd_dip.sp"
+deck = "benches/wake_vdd_dip.sp"
 minutes = 60
 
 [[spec]]

@@ -13,8 +13,9 @@ Papavol case: VDD ramped up with PD low (papavol; review R9 and R17)
 *      output's mean over the last 20 us from 0.5 V, in %; ramp_settle_us: from the end of the ramp
 *      to the later of MUTE's release and the output's last entry into +-1% of 0.5 V (0 if both came
 *      before); ramp_end_dev_pct: the output's largest distance from 0.5 V over the last 20 us.
-.include ../../spice/papavol.spice
-.include ../../benches/pins.inc
+.include ../spice/papavol.spice
+.include pins.inc
+.include harness.inc
 
 .param vamp=1.35
 vu u 0 pulse(0 1 0.5u 1n 1n 0.499u 1u)
@@ -24,13 +25,9 @@ xclk clk_in clk vdd 0 papavol_pin
 xpd 0 pd vdd 0 papavol_pin
 bsp sp 0 v = min(v(vdd)/2 + 0.25, v(vdd))
 bsn sn 0 v = max(v(vdd)/2 - 0.25, 0)
-rsp sp inp 100
-rsn sn inn 100
+xsrc sp sn inp inn papavol_source
 xdut inp inn outp outn vdd 0 pd clk 0 0 0 0 papavol
-rl outp outn 10k
-cl outp outn 20p
-clp outp 0 20p
-cln outn 0 20p
+xload outp outn 0 papavol_load
 
 .control
 set num_threads=1

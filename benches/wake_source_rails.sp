@@ -4,10 +4,11 @@ Papavol case: wake-up with the source at VSS and at VDD (papavol; design review,
 * copy at that level, no differential signal). PD falls at 10 us. After the sequencer has released
 * MUTE the output common mode must be back at VDD/2: if the common-mode feedback cannot out-pull the
 * input stage's extra current near a rail, the outputs stay latched there.
-* The sources drive the inputs through 100 Ohm per side (rsp, rsn in each copy).
+* The sources drive the inputs through 100 Ohm per side.
 * Figures: ocm_err_vss_mv and ocm_err_vdd_mv, |output common mode - VDD/2| at 48 to 50 us, in mV;
 * vd_vss_mv and vd_vdd_mv, the differential output there.
-.include ../../spice/papavol.spice
+.include ../spice/papavol.spice
+.include harness.inc
 
 .param trel=10u
 vdd vdd 0 {vdd}
@@ -16,16 +17,12 @@ vclk clk 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
 vpd pd 0 pwl(0 {vdd} {trel} {vdd} {trel+1n} 0)
 vlo lo 0 0
 vhi hi 0 {vdd}
-rspa lo inpa 100
-rsna lo inna 100
+xsrca lo lo inpa inna papavol_source
 xa inpa inna outpa outna vdd vss pd clk lo lo lo lo papavol
-rla outpa outna 10k
-cla outpa outna 20p
-rspb hi inpb 100
-rsnb hi innb 100
+xloada outpa outna 0 papavol_load
+xsrcb hi hi inpb innb papavol_source
 xb inpb innb outpb outnb vdd vss pd clk lo lo lo lo papavol
-rlb outpb outnb 10k
-clb outpb outnb 20p
+xloadb outpb outnb 0 papavol_load
 
 .control
 set num_threads=1

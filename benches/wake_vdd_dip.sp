@@ -14,8 +14,9 @@ Papavol case: a supply dip with PD low (papavol; review R17)
 * output's last entry into +-1% of that settled value; dip_muted: 1 if MUTE rose during the dip;
 * dip_pre_dev_pct: the output's largest distance from its settled value over 40 to 60 us, before the
 * dip (the amplifier's own state, for comparison).
-.include ../../spice/papavol.spice
-.include ../../benches/pins.inc
+.include ../spice/papavol.spice
+.include pins.inc
+.include harness.inc
 
 .param vamp=1.35
 vu u 0 pulse(0 1 0.5u 1n 1n 0.499u 1u)
@@ -25,13 +26,9 @@ xclk clk_in clk vdd 0 papavol_pin
 xpd 0 pd vdd 0 papavol_pin
 bsp sp 0 v = min(v(vdd)/2 + 0.25, v(vdd))
 bsn sn 0 v = max(v(vdd)/2 - 0.25, 0)
-rsp sp inp 100
-rsn sn inn 100
+xsrc sp sn inp inn papavol_source
 xdut inp inn outp outn vdd 0 pd clk 0 0 0 0 papavol
-rl outp outn 10k
-cl outp outn 20p
-clp outp 0 20p
-cln outn 0 20p
+xload outp outn 0 papavol_load
 
 .control
 set num_threads=1

@@ -3,17 +3,16 @@ Papavol case: 0 dB gain with the source common mode near either rail (papavol_co
 * the active input pair runs at 4I and pushes 2I into one folding node; if the summing stage's
 * sources cannot take it, a cascode cuts off and the gain collapses. Figure: g0_cm_dev_db, the larger
 * |G(0.1 VDD) - G(VDD/2)| and |G(0.9 VDD) - G(VDD/2)|, in dB. Load 10 kOhm || 20 pF. The source drives
-* INP and INN through 100 Ohm per side (rsp, rsn).
-.include ../../spice/papavol_core.spice
+* INP and INN through 100 Ohm per side.
+.include ../spice/papavol_core.spice
+.include harness.inc
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 vinp srcp 0 dc {vdd/2} ac 0.5
 vinn srcn 0 dc {vdd/2} ac 0.5 180
-rsp srcp inp 100
-rsn srcn inn 100
-rl outp outn 10k
-cl outp outn 20p
+xsrc srcp srcn inp inn papavol_source
+xload outp outn 0 papavol_load
 vlo lo 0 0
 xdut inp inn outp outn vdd vss lo lo lo lo lo lo lo bok papavol_core
 
