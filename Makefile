@@ -1,14 +1,4 @@
-# Papavol: make targets of the specification, and the project's own.
-#   make gains CORNER=ss TEMP=-40     gain and step-error table of every code
-#   make wake CORNER=ff               power-down release to settled output: time and output step
-#   make thd CODE=0000 CORNER=tt      1 kHz transient, harmonics 2..9
-#   make offset|gm|iq|ipd|noise|loop|walk|startup|mute [SAMPLES=30] [SEED=n]  the other benches
-#   make cases                        the review's cases; make signoff: the sign-off run
-#   make flow                         the logic through the kit's OpenROAD flow: slack, route violations
-#   make model CORNER=ss              the Python model fitted at one corner, and its table
-#   make longfft                      long records through the model: doc/longfft.md
-#   make datasheet                    doc/datasheet.md and its plots (after make signoff and make longfft)
-#   make test                         the test command of the README (what CI runs)
+# Papavol make targets
 CORNER ?= tt
 TEMP ?=
 VDD ?=
@@ -22,8 +12,10 @@ CELLS := papavol_string papavol_tapsel papavol_amp papavol_bias
 LOGIC := papavol_tapdec papavol_ctrl
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LOGICNETS := $(LOGIC:%=build/logic/%.spice)
+GDS := build/layout/papavol_amp.gds
 SIM = signoff sim signoff/papavol.toml --corner $(CORNER) --samples $(SAMPLES) $(if $(TEMP),--at temp=$(TEMP)) $(if $(VDD),--at vdd=$(VDD)) $(if $(SEED),--seed $(SEED))
 
+.DELETE_ON_ERROR:
 .PHONY: all netlist logic flow gains offset gm thd wake iq ipd noise loop walk startup mute cases signoff test \
         layout model longfft datasheet clean
 all: netlist logic
@@ -42,14 +34,21 @@ logic: $(LOGICNETS)
 build/logic/%.spice: build/flow/flow.stamp scripts/logic_spice.py scripts/flow_netlist.tcl
 	$(PYTHON) scripts/logic_spice.py $*
 
-gains offset gm wake iq ipd noise loop walk startup mute: netlist logic
+# benches: each runs through signoff sim into build/sim/NAME
+offset gm wake iq ipd noise loop walk startup mute: netlist logic $(GDS)
 	$(SIM) --out build/sim/$@ $@
 
-thd: netlist logic
+gains: netlist logic $(GDS)
+	$(SIM) --out build/sim/gains gains
+	@for log in build/sim/gains/spec/gains/*/run.log; do \
+	  echo "== gains at $$(basename $$(dirname $$log)) ($$log)"; grep '^|' $$log || exit 1; done; \
+	echo "make gains: figures in build/sim/gains/spec/table.md and values.csv, each run's deck and log under build/sim/gains/spec/gains"
+
+thd: netlist logic $(GDS)
 	@c=$(CODE); [[ $$c =~ ^[01]{4}$$ ]] || { echo "make thd: CODE must be four bits, as 0000" >&2; exit 1; }; \
 	$(SIM) --out build/sim/thd --at c3=$${c:0:1} --at c2=$${c:1:1} --at c1=$${c:2:1} --at c0=$${c:3:1} thd
 
-cases: netlist logic layout
+cases: netlist logic $(GDS)
 	$(SIM) --out build/sim/cases gain_source_cm wake_source_rails
 	$(subst signoff/papavol.toml,tests/cases/design_runs.toml,$(SIM)) --out build/sim/supply wake_vdd_ramp wake_vdd_dip
 	$(SIM) --out build/sim/wake_slow_clock --at rclk=1k --at cclk=1p wake
@@ -58,19 +57,25 @@ signoff: netlist logic layout
 	signoff run signoff/papavol_amp.toml
 	signoff run signoff/papavol.toml
 
-test: netlist logic layout
+test: netlist logic $(GDS)
 	bash tests/run.sh
 
-layout: build/netlist/papavol_amp.spice
+# the drawn core: redrawn whenever its script or the amplifier's schematic changes, after the size
+# table has been checked against the schematic's netlist
+$(GDS): layout/papavol_amp.tcl build/netlist/papavol_amp.spice scripts/layout_sizes.py
+	$(PYTHON) scripts/layout_sizes.py layout/papavol_amp.tcl build/netlist/papavol_amp.spice
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/magic/sky130A.magicrc layout/papavol_amp.tcl \
 	  </dev/null >build/layout/magic.log 2>&1; grep "^papavol_amp:" build/layout/magic.log || { tail -20 build/layout/magic.log >&2; exit 1; }
-	klayout -zz -r layout/papavol_amp_png.py -rd gds=build/layout/papavol_amp.gds -rd png=doc/papavol_amp_layout.png \
+
+# the layout's picture, DRC, LVS and extraction
+layout: $(GDS)
+	klayout -zz -r layout/papavol_amp_png.py -rd gds=$(GDS) -rd png=doc/papavol_amp_layout.png \
 	  -rd lyp=$${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/klayout/tech/sky130A.lyp
 	signoff run signoff/papavol_amp.toml --only drc,lvs,pex
 	signoff extract signoff/papavol_amp.toml papavol_amp
+
 # the model bench fits the model at the corner and runs its transistor reference; the table from its fit
-GDS := $(if $(wildcard build/layout/papavol_amp.gds),,layout)
 model: netlist logic $(GDS)
 	$(SIM) --out build/sim/model model
 	$(PYTHON) model/papavol_model.py table build/sim/model/spec/model/$(CORNER)/model_params.json

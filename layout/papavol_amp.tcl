@@ -1,8 +1,4 @@
-# papavol_amp layout, drawn by Magic from the size table below (make layout).
-# Each device is cut into units of one or two fingers, placed in rows. Every terminal rises on its own
-# metal2 stub into the channel beside its row (gates and bottom ends down, drains, sources and top ends
-# up), each net is one metal3 track in a channel, and a net found in more than one channel, or a port, has
-# a metal4 spine at the left. A via is drawn only where a stub or a spine meets its own net's track.
+# papavol_amp layout
 
 # ---- sizes: name, kind, W, L (um, as in the schematic), units, fingers a unit, then the nets ----
 # MOS (n, nlvt, p, plvt): drain gate source body. res (res_high_po; L the whole length, cut into units of equal
@@ -165,9 +161,9 @@ set ports {VIP VIN OUTP OUTN IBN IBP PD SHORT VDD VSS}
 # ---- drawing rules (um) ----
 set track 0.7      ;# metal3 track pitch (0.4 wide)
 set spine 0.7      ;# metal4 spine pitch (0.4 wide)
-set ugap  0.3      ;# between units of one segment
-set lvgap 0.9      ;# between units of different threshold implants
-set inm   0.5      ;# from the devices to the inside of their tap ring
+set unit_gap 0.3   ;# between units of one segment
+set implant_gap 0.9 ;# between units of different threshold implants
+set ring_inset 0.5 ;# from the devices to the inside of their tap ring
 set ringw 0.41     ;# tap ring
 set capgap 2.5     ;# between MIM capacitors
 set respitch 1.0   ;# between resistor units
@@ -175,22 +171,22 @@ set blockgap 5.0   ;# between blocks of one row (deep n-well to n-well spacing i
 
 # ---- painting ----
 snap internal
-proc q {v} { return [expr {round($v * 200.0)}] }
-proc pb {layer x0 y0 x1 y1} {
-    box values [q $x0] [q $y0] [q $x1] [q $y1]
+proc internal {v} { return [expr {round($v * 200.0)}] }
+proc paint_box {layer x0 y0 x1 y1} {
+    box values [internal $x0] [internal $y0] [internal $x1] [internal $y1]
     paint $layer
 }
 proc stub {side x y net} { lappend ::stubs($::row) [list $side $x $y $net] }
 proc via1 {x y} {
-    pb m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    pb m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    pb via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    paint_box m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    paint_box m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    paint_box via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 proc ringbox {layer x0 y0 x1 y1 w} {
-    pb $layer $x0 $y0 $x1 [expr {$y0 + $w}]
-    pb $layer $x0 [expr {$y1 - $w}] $x1 $y1
-    pb $layer $x0 $y0 [expr {$x0 + $w}] $y1
-    pb $layer [expr {$x1 - $w}] $y0 $x1 $y1
+    paint_box $layer $x0 $y0 $x1 [expr {$y0 + $w}]
+    paint_box $layer $x0 [expr {$y1 - $w}] $x1 $y1
+    paint_box $layer $x0 $y0 [expr {$x0 + $w}] $y1
+    paint_box $layer [expr {$x1 - $w}] $y0 $x1 $y1
 }
 # A tap ring (psd or nsd) with its contacts and local interconnect; its net rises from its top-left corner.
 proc tapring {type x0 y0 x1 y1 net} {
@@ -201,7 +197,7 @@ proc tapring {type x0 y0 x1 y1 net} {
     ringbox $c [expr {$x0 + 0.12}] [expr {$y0 + 0.12}] [expr {$x1 - 0.12}] [expr {$y1 - 0.12}] 0.17
     set xc [expr {$x0 + $w / 2}]
     set yc [expr {$y1 - $w / 2}]
-    pb mcon [expr {$xc - 0.085}] [expr {$yc - 0.085}] [expr {$xc + 0.085}] [expr {$yc + 0.085}]
+    paint_box mcon [expr {$xc - 0.085}] [expr {$yc - 0.085}] [expr {$xc + 0.085}] [expr {$yc + 0.085}]
     via1 $xc $yc
     stub up $xc $yc $net
 }
@@ -216,34 +212,34 @@ proc unit {x0 model l wf nf d g s} {
     set xs {}
     for {set i 0} {$i <= $nf} {incr i} { lappend xs [expr {$x0 + 0.145 + $i * $pitch}] }
     set x1 [expr {[lindex $xs end] + 0.145}]
-    pb $diff $x0 0 $x1 $wf
+    paint_box $diff $x0 0 $x1 $wf
     set gx0 [expr {($pitch - $l) / 2}]
     for {set i 0} {$i < $nf} {incr i} {
         set gx [expr {[lindex $xs $i] + $gx0}]
-        pb poly $gx -0.385 [expr {$gx + $l}] [expr {$wf + 0.13}]
-        pb $fet $gx 0 [expr {$gx + $l}] $wf
+        paint_box poly $gx -0.385 [expr {$gx + $l}] [expr {$wf + 0.13}]
+        paint_box $fet $gx 0 [expr {$gx + $l}] $wf
     }
     # gate: a poly bar under the fingers, contacted at its middle; the gate's stub goes down
     if {$nf == 2} {
         set xg [lindex $xs 1]
-        pb poly [expr {[lindex $xs 0] + $gx0}] -0.715 [expr {[lindex $xs 2] - $gx0}] -0.385
+        paint_box poly [expr {[lindex $xs 0] + $gx0}] -0.715 [expr {[lindex $xs 2] - $gx0}] -0.385
     } else {
         set xg [expr {[lindex $xs 0] + $pitch / 2}]
         set hw [expr {max($l / 2, 0.165)}]
-        pb poly [expr {$xg - $hw}] -0.715 [expr {$xg + $hw}] -0.385
+        paint_box poly [expr {$xg - $hw}] -0.715 [expr {$xg + $hw}] -0.385
     }
-    pb li [expr {$xg - 0.165}] -0.65 [expr {$xg + 0.165}] -0.45
-    pb pc [expr {$xg - 0.085}] -0.635 [expr {$xg + 0.085}] -0.465
-    pb mcon [expr {$xg - 0.085}] -0.635 [expr {$xg + 0.085}] -0.465
+    paint_box li [expr {$xg - 0.165}] -0.65 [expr {$xg + 0.165}] -0.45
+    paint_box pc [expr {$xg - 0.085}] -0.635 [expr {$xg + 0.085}] -0.465
+    paint_box mcon [expr {$xg - 0.085}] -0.635 [expr {$xg + 0.085}] -0.465
     via1 $xg -0.55
     stub dn $xg -0.55 $g
     # sources and drains: contacted columns strapped in metal1, each rising from its top
     set yv [expr {$wf + 0.25}]
     foreach c $xs net [lrange [list $s $d $s] 0 $nf] {
-        pb li [expr {$c - 0.085}] -0.02 [expr {$c + 0.085}] [expr {$wf + 0.02}]
-        pb m1 [expr {$c - 0.115}] 0 [expr {$c + 0.115}] $yv
-        pb $dc [expr {$c - 0.085}] 0.06 [expr {$c + 0.085}] [expr {$wf - 0.06}]
-        pb mcon [expr {$c - 0.085}] 0.06 [expr {$c + 0.085}] [expr {$wf - 0.06}]
+        paint_box li [expr {$c - 0.085}] -0.02 [expr {$c + 0.085}] [expr {$wf + 0.02}]
+        paint_box m1 [expr {$c - 0.115}] 0 [expr {$c + 0.115}] $yv
+        paint_box $dc [expr {$c - 0.085}] 0.06 [expr {$c + 0.085}] [expr {$wf - 0.06}]
+        paint_box mcon [expr {$c - 0.085}] 0.06 [expr {$c + 0.085}] [expr {$wf - 0.06}]
         via1 $c $yv
         stub up $c $yv $net
     }
@@ -268,8 +264,8 @@ proc mosrow {x kind tokens} {
     set n [llength $list]
     set wmax 0
     foreach u $list { set wmax [expr {max($wmax, [lindex $u 2])}] }
-    set y0 [expr {-0.715 - $::inm - $::ringw}]
-    set y1 [expr {$wmax + 0.41 + $::inm + $::ringw}]
+    set y0 [expr {-0.715 - $::ring_inset - $::ringw}]
+    set y1 [expr {$wmax + 0.41 + $::ring_inset + $::ringw}]
     set tap [expr {$kind eq "p" ? "nsd" : "psd"}]
     set seggap [dict get {n 0.6 ni 1.6 p 1.7} $kind]
     set xs $x
@@ -280,20 +276,20 @@ proc mosrow {x kind tokens} {
     while {$i < $n} {
         set body [lindex $list $i end]
         set sx0 $x
-        set x [expr {$x + $::ringw + $::inm}]
+        set x [expr {$x + $::ringw + $::ring_inset}]
         set last ""
         while {$i < $n && [lindex $list $i end] eq $body} {
             lassign [lindex $list $i] model l wf nf d g s b
             if {$last ne ""} {
-                set x [expr {$x + ([string match *lvt $model] == [string match *lvt $last] ? $::ugap : $::lvgap)}]
+                set x [expr {$x + ([string match *lvt $model] == [string match *lvt $last] ? $::unit_gap : $::implant_gap)}]
             }
             set x [unit $x $model $l $wf $nf $d $g $s]
             set last $model
             incr i
         }
-        set x [expr {$x + $::inm + $::ringw}]
+        set x [expr {$x + $::ring_inset + $::ringw}]
         tapring $tap $sx0 $y0 $x $y1 $body
-        if {$kind eq "p"} { pb nwell [expr {$sx0 - 0.2}] [expr {$y0 - 0.2}] [expr {$x + 0.2}] [expr {$y1 + 0.2}] }
+        if {$kind eq "p"} { paint_box nwell [expr {$sx0 - 0.2}] [expr {$y0 - 0.2}] [expr {$x + 0.2}] [expr {$y1 + 0.2}] }
         lappend segs [list $sx0 $x]
         set x [expr {$x + $seggap}]
     }
@@ -303,9 +299,9 @@ proc mosrow {x kind tokens} {
     # ni: one deep n-well; its n-well ring (with a VDD tap) and strips between the segments isolate each p-well
     lassign [list [expr {$xs + 1.43}] [expr {$y0 - 0.3}] [expr {$x + 0.3}] [expr {$y1 + 0.3}]] hx0 hy0 hx1 hy1
     foreach a [lrange $segs 0 end-1] b [lrange $segs 1 end] {
-        pb nwell [expr {[lindex $a 1] + 0.3}] $hy0 [expr {[lindex $b 0] - 0.3}] $hy1
+        paint_box nwell [expr {[lindex $a 1] + 0.3}] $hy0 [expr {[lindex $b 0] - 0.3}] $hy1
     }
-    pb dnwell [expr {$hx0 - 1.03}] [expr {$hy0 - 1.03}] [expr {$hx1 + 1.03}] [expr {$hy1 + 1.03}]
+    paint_box dnwell [expr {$hx0 - 1.03}] [expr {$hy0 - 1.03}] [expr {$hx1 + 1.03}] [expr {$hy1 + 1.03}]
     ringbox nwell [expr {$hx0 - 1.43}] [expr {$hy0 - 1.43}] [expr {$hx1 + 1.43}] [expr {$hy1 + 1.43}] 1.43
     tapring nsd [expr {$hx0 - 0.71}] [expr {$hy0 - 0.71}] [expr {$hx1 + 0.71}] [expr {$hy1 + 0.71}] VDD
     return [list [expr {$hx0 - 1.43}] [expr {$hy0 - 1.43}] [expr {$hx1 + 1.43}] [expr {$hy1 + 1.43}]]
@@ -325,24 +321,24 @@ proc resrow {x tokens} {
         set m [expr {$w / 2 - 0.08}]
         for {set k 0} {$k < $nseg} {incr k} {
             set xc [expr {$x + $w / 2}]
-            pb xpc [expr {$xc - $w / 2}] -2.16 [expr {$xc + $w / 2}] 0
-            pb xhrpoly [expr {$xc - $w / 2}] 0 [expr {$xc + $w / 2}] $lb
-            pb xpc [expr {$xc - $w / 2}] $lb [expr {$xc + $w / 2}] [expr {$lb + 2.16}]
+            paint_box xpc [expr {$xc - $w / 2}] -2.16 [expr {$xc + $w / 2}] 0
+            paint_box xhrpoly [expr {$xc - $w / 2}] 0 [expr {$xc + $w / 2}] $lb
+            paint_box xpc [expr {$xc - $w / 2}] $lb [expr {$xc + $w / 2}] [expr {$lb + 2.16}]
             # ends k and k+1: end j lies at the top for odd j
             foreach j [list $k [expr {$k + 1}]] {
                 set h0 [expr {$j % 2 ? $lb : -2.16}]
-                pb m1 [expr {$xc - $m - 0.06}] [expr {$h0 + 0.025}] [expr {$xc + $m + 0.06}] [expr {$h0 + 2.135}]
+                paint_box m1 [expr {$xc - $m - 0.06}] [expr {$h0 + 0.025}] [expr {$xc + $m + 0.06}] [expr {$h0 + 2.135}]
                 if {$j == $k && $k > 0} {
-                    pb m1 [expr {$xc - $w - $::respitch}] [expr {$h0 + 0.6}] $xc [expr {$h0 + 1.6}]
+                    paint_box m1 [expr {$xc - $w - $::respitch}] [expr {$h0 + 0.6}] $xc [expr {$h0 + 1.6}]
                 }
                 set net [expr {$j == 0 ? $a : $j == $nseg ? $b : [dict exists $::taps $name $j] ? [dict get $::taps $name $j] : ""}]
                 if {$net ne "" && ($j == $k || $j == $nseg)} {
                     set yv [expr {$j % 2 ? $lb + 2.46 : -2.46}]
-                    pb m1 [expr {$xc - 0.115}] [expr {min($yv, $h0 + 1)}] [expr {$xc + 0.115}] [expr {max($yv, $h0 + 1)}]
+                    paint_box m1 [expr {$xc - 0.115}] [expr {min($yv, $h0 + 1)}] [expr {$xc + 0.115}] [expr {max($yv, $h0 + 1)}]
                     via1 $xc $yv
                     stub [expr {$j % 2 ? "up" : "dn"}] $xc $yv $net
                 }
-                pb mcon [expr {$xc - $m}] [expr {$h0 + 0.085}] [expr {$xc + $m}] [expr {$h0 + 2.075}]
+                paint_box mcon [expr {$xc - $m}] [expr {$h0 + 0.085}] [expr {$xc + $m}] [expr {$h0 + 2.075}]
             }
             set top [expr {max($top, $lb + 2.16)}]
             set x [expr {$x + $w + $::respitch}]
@@ -364,18 +360,18 @@ proc caprow {x tokens} {
         lassign [dict get $::dev $name] model w l - - t b
         dict incr ::placed $name
         set xc [expr {$x + $w / 2}]
-        pb m3 [expr {$x - 0.2}] -0.2 [expr {$x + $w + 0.2}] [expr {$l + 0.2}]
-        pb mimcap $x 0 [expr {$x + $w}] $l
-        pb mimcc [expr {$x + 0.2}] 0.2 [expr {$x + $w - 0.2}] [expr {$l - 0.2}]
-        pb m4 [expr {$x + 0.195}] 0.195 [expr {$x + $w - 0.195}] [expr {$l - 0.195}]
+        paint_box m3 [expr {$x - 0.2}] -0.2 [expr {$x + $w + 0.2}] [expr {$l + 0.2}]
+        paint_box mimcap $x 0 [expr {$x + $w}] $l
+        paint_box mimcc [expr {$x + 0.2}] 0.2 [expr {$x + $w - 0.2}] [expr {$l - 0.2}]
+        paint_box m4 [expr {$x + 0.195}] 0.195 [expr {$x + $w - 0.195}] [expr {$l - 0.195}]
         # top plate: metal4 tab to a metal3 pad clear of the capacitor, then down to metal2
-        pb m4 [expr {$xc - 0.3}] [expr {$l - 0.2}] [expr {$xc + 0.3}] [expr {$l + 2.0}]
-        pb m3 [expr {$xc - 0.3}] [expr {$l + 1.4}] [expr {$xc + 0.3}] [expr {$l + 2.6}]
-        pb via3 [expr {$xc - 0.16}] [expr {$l + 1.54}] [expr {$xc + 0.16}] [expr {$l + 1.86}]
+        paint_box m4 [expr {$xc - 0.3}] [expr {$l - 0.2}] [expr {$xc + 0.3}] [expr {$l + 2.0}]
+        paint_box m3 [expr {$xc - 0.3}] [expr {$l + 1.4}] [expr {$xc + 0.3}] [expr {$l + 2.6}]
+        paint_box via3 [expr {$xc - 0.16}] [expr {$l + 1.54}] [expr {$xc + 0.16}] [expr {$l + 1.86}]
         via2 $xc [expr {$l + 2.3}]
         stub up $xc [expr {$l + 2.3}] $t
         # bottom plate: metal3 tab down
-        pb m3 [expr {$xc - 0.3}] -1.2 [expr {$xc + 0.3}] -0.2
+        paint_box m3 [expr {$xc - 0.3}] -1.2 [expr {$xc + 0.3}] -0.2
         via2 $xc -0.9
         stub dn $xc -0.9 $b
         set top [expr {max($top, $l)}]
@@ -384,9 +380,9 @@ proc caprow {x tokens} {
     return [list [expr {$xs - 0.2}] -1.6 [expr {$x - $::capgap + 0.2}] [expr {$top + 3.0}]]
 }
 proc via2 {x y} {
-    pb m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    pb m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    pb via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    paint_box m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    paint_box m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    paint_box via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
 # ---- the table ----
@@ -429,6 +425,8 @@ dict for {name d} $dev {
 if {[llength $wrong]} { error "units: [join $wrong {, }]" }
 
 # ---- channels: a track for each net whose stubs end there; spines for nets in more than one channel ----
+# Every terminal rises on its own metal2 stub into the channel beside its row (gates and bottom ends
+# down, drains, sources and top ends up); a via is drawn only where a stub or a spine meets its own net.
 set chans {}
 for {set r 0} {$r < $nrow} {incr r} {
     foreach side {dn up} {
@@ -447,7 +445,7 @@ dict for {net cs} $inchan {
 }
 foreach net $ports { if {![dict exists $inchan $net]} { error "port $net is on no device" } }
 # nets of the common-mode loop (CMFB, the n switch copy, the fixed sources' gate): a free spine pitch and a
-# free track on each side (less coupling; design notes, fifth round)
+# free track on each side, for less coupling
 set quiet {CMN CMC CMD CMS TCS NCN VPF}
 set k 0
 foreach net $spines {
@@ -478,14 +476,14 @@ for {set r 0} {$r < $nrow} {incr r} {
 load papavol_amp_rows
 for {set r 0} {$r < $nrow} {incr r} {
     set xoff [expr {$x0 - [lindex $bb($r) 0]}]
-    box values [q $xoff] [q $yrow($r)] [q $xoff] [q $yrow($r)]
+    box values [internal $xoff] [internal $yrow($r)] [internal $xoff] [internal $yrow($r)]
     getcell row$r child 0 0
     foreach s $stubs($r) {
         lassign $s side sx sy net
         set sx [expr {$sx + $xoff}]
         set sy [expr {$sy + $yrow($r)}]
         set t $ty($r,$side,$net)
-        pb m2 [expr {$sx - 0.13}] [expr {min($sy, $t)}] [expr {$sx + 0.13}] [expr {max($sy, $t)}]
+        paint_box m2 [expr {$sx - 0.13}] [expr {min($sy, $t)}] [expr {$sx + 0.13}] [expr {max($sy, $t)}]
         via2 $sx $t
         dict lappend span $r,$side,$net $sx
     }
@@ -495,18 +493,18 @@ dict for {key xs} $span {
     set t $ty($r,$side,$net)
     set xa [expr {[info exists spx($net)] ? $spx($net) : [tcl::mathfunc::min {*}$xs]}]
     set xb [tcl::mathfunc::max {*}$xs]
-    pb m3 [expr {$xa - 0.2}] [expr {$t - 0.2}] [expr {$xb + 0.2}] [expr {$t + 0.2}]
+    paint_box m3 [expr {$xa - 0.2}] [expr {$t - 0.2}] [expr {$xb + 0.2}] [expr {$t + 0.2}]
     if {[info exists spx($net)]} {
-        pb via3 [expr {$xa - 0.16}] [expr {$t - 0.16}] [expr {$xa + 0.16}] [expr {$t + 0.16}]
+        paint_box via3 [expr {$xa - 0.16}] [expr {$t - 0.16}] [expr {$xa + 0.16}] [expr {$t + 0.16}]
         lappend spy($net) $t
     }
 }
 foreach net $spines {
     set ya [tcl::mathfunc::min {*}$spy($net)]
     set yb [tcl::mathfunc::max {*}$spy($net)]
-    pb m4 [expr {$spx($net) - 0.2}] [expr {$ya - 0.2}] [expr {$spx($net) + 0.2}] [expr {$yb + 0.2}]
+    paint_box m4 [expr {$spx($net) - 0.2}] [expr {$ya - 0.2}] [expr {$spx($net) + 0.2}] [expr {$yb + 0.2}]
     if {$net in $ports} {
-        box values [q [expr {$spx($net) - 0.2}]] [q [expr {$yb - 0.2}]] [q [expr {$spx($net) + 0.2}]] [q [expr {$yb + 0.2}]]
+        box values [internal [expr {$spx($net) - 0.2}]] [internal [expr {$yb - 0.2}]] [internal [expr {$spx($net) + 0.2}]] [internal [expr {$yb + 0.2}]]
         label $net c m4
     }
 }
