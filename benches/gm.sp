@@ -1,6 +1,6 @@
 Papavol gm: input-stage gm against input common mode, from terminal quantities (papavol_amp)
 * Specification, gm flatness: the amplifier cell alone with ideal 4 uA bias currents, input common mode
-* stepped from 0.2 V to VDD - 0.2 V in 50 mV steps. Only the cell's terminals are used (review R18), so
+* stepped from 0.2 V to VDD - 0.2 V in 50 mV steps. Only the cell's terminals are used, so
 * the same deck runs on the extracted core. A DC loop through a 1e-9 Hz low-pass holds the outputs in
 * their linear range; at 100 kHz the loop is open and the amplifier integrates the input stage's
 * current on its compensation capacitors: gm = 2 pi f |(OUTP - OUTN)/(VIP - VIN)| Cc, with Cc the two
@@ -26,7 +26,7 @@ XCC1 CCA 0 sky130_fd_pr__cap_mim_m3_1 W=33 L=33 MF=1
 XCC2 CCA 0 sky130_fd_pr__cap_mim_m3_1 W=33 L=33 MF=1
 .control
 set num_threads=1
-* linear solver KLU (design notes, fourth round)
+* linear solver KLU
 option klu
 let f0 = 1e5
 let vddv = @VDD[dc]

@@ -40,7 +40,7 @@ cbokc bokc 0 2f
 .option method=gear
 .control
 set num_threads=1
-* linear solver KLU (design notes, fourth round)
+* linear solver KLU
 option klu
 save vdda vddb vddc boka bokb bokc vmna#branch vmpa#branch vmnb#branch vmpb#branch vmnc#branch vmpc#branch
 tran 20n 1.06m 0 0.5u

@@ -39,7 +39,7 @@ module papavol_ctrl (
     assign MUTE  = mute_q;
 
     // Gain code: two samples of VOCTL, applied together when they agree; clocked only when awake.
-    // Reset to the mute code with MUTE (review R19), so that no output is unknown in reset.
+    // Reset to the mute code with MUTE, so that no output is unknown in reset.
     logic       code_clk;
     logic [3:0] s1, s2;
     papavol_clkgate u_code_gate (.CLK(CLK), .EN(run), .GCLK(code_clk));
@@ -56,7 +56,7 @@ module papavol_ctrl (
 endmodule
 
 // Clock gate: the kit's latch-based gate cell and a clock buffer, so that the gated clock's edge is
-// sharp whatever CLK's edge (1 to 10 ns) and the flip-flops it drives see it together (review R20).
+// sharp whatever CLK's edge (1 to 10 ns) and the flip-flops it drives see it together.
 module papavol_clkgate (
     input  logic CLK,
     input  logic EN,

@@ -10,7 +10,7 @@ Ten switches onto VX. SELk = 1 connects Tk (k = 0..8) to VX, SEL9 = 1 connects O
 Each switch k: MN[k] (lvt NMOS, gate SELk) in parallel with MP[k] (lvt PMOS, gate SELBk);
 SELBk = not SELk from a local inverter MIP[k]/MIN[k]. Vector instances [9:0]: element 9 is the OUT switch,
 element k < 9 the Tk switch. Each element is its own instance (no m/mult).
-On-resistance: benches/cell/tapsel_ron.sp (review R4).} -420 -560 0 0 0.3 0.3 {}
+On-resistance: benches/cell/tapsel_ron.sp.} -420 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=MN[9:0]
 L=0.15
 W=4
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 20 -170 3 0 {name=l3 sig_type=std_logic lab=VX}
 C {devices/lab_pin.sym} 20 -200 2 0 {name=l4 sig_type=std_logic lab=VSS}
 T {MN W/L 4/0.15 lvt, body VSS (a body tied to source would need a deep n-well; not used): lowest
 threshold at the shortest L. With MP 5/0.35 the worst on-resistance over VX = VDD/4..3VDD/4 at ss -40 C
-is about 4.9 kOhm nominal and 5.7 kOhm worst of 10 mismatch samples x 10 switches (limit 10 kOhm, review R4);
+is about 4.9 kOhm nominal and 5.7 kOhm worst of 10 mismatch samples x 10 switches (limit 10 kOhm);
 MN 3 / MP 4 gave 6.7 nominal and 8.0 kOhm with mismatch: too little margin. An off MN has its gate at VSS
 and source/drain at VDD/4 or more (Vgs <= -0.4 V); the nine off switches leak at most about 20 pA into VX
 at ff 85 C with VX and taps within VDD/4..3VDD/4 (simulated in the first cut)} 60 -260 0 0 0.2 0.2 {}

@@ -3,7 +3,7 @@ Papavol amp_op: operating point of papavol_amp at VDD/2 input common mode (schem
 * their linear range by a unity DC loop (as in benches/gm.sp), 10 kOhm between the outputs. Reads the
 * devices of the schematic netlist by name, so it runs on the schematic only.
 * Figures: each pair device's gm/Id, overdrive Vgs - Vth (mV) and current (uA); pair_min_ua, the smaller
-* pair current (review R1); the saturation margin |Vds| - |Vdsat| (mV) of the tails, folding devices,
+* pair current; the saturation margin |Vds| - |Vdsat| (mV) of the tails, folding devices,
 * cascodes, class-AB control and output devices and CMFB devices of side P, and their smallest.
 VDD VDD 0 {vdd}
 VPD PD 0 0

@@ -1,4 +1,4 @@
-papavol_tapsel on-resistance against VX (review R4)
+papavol_tapsel on-resistance against VX
 * Ten copies, copy j with SELj high; VX 1 mV below the taps; the taps swept 0..VDD.
 .csparam vddc={vdd}
 vdd vdd 0 {vdd}
@@ -26,7 +26,7 @@ x9 a a a a a a a a a a 0 0 0 0 0 0 0 0 0 vdd vx9 vdd 0 papavol_tapsel
 
 .control
 set num_threads=1
-* linear solver KLU (design notes, fourth round)
+* linear solver KLU
 option klu
 let st = vddc/20
 dc va 0 $&vddc $&st
