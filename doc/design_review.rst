@@ -1,20 +1,24 @@
 Papavol review table
 ====================
 
-Each finding of the design review (R1 to R12, on the plan), of its review of the first cut (R13 to
-R20), and of the second reading's case 1: the failing case, its severity, the fix, the run that guards
-it and its status with its figure. "Nominal run" is ``signoff sim signoff/papavol.toml BENCHES
---corner tt,ss,ff --samples 0`` of 2026-12-23 07:00 UTC on commit d170b1d, the amplifier extracted
-from its layout and the other cells schematic (figures read from its logs; the README's results table
-says which it had not finished). "Design run" names another ``signoff sim`` command. A full ``signoff
-run`` with every sample did not finish in this session: CI's run holds those figures.
+Every finding of the Papavol design review is listed here with its failing case, its severity, the
+fix, the bench or run that guards it and its status. R1 to R12 come from the review of the plan, R13
+to R20 from the section "Review of the first cut", and R21 to R35 from the sections "Review of the
+drawn core" and "The changed plan". Case 1 is a further case on the first cut, kept beside R14.
 
-Severity: *high* breaks a binding row or the macro's function; *medium* breaks a project row or
-leaves a binding row without margin; *low* costs margin or coverage.
+The figures are not repeated here. A met or missed row points to its row in the Papavol datasheet,
+which is made from the sign-off run, and every row that is missed or not yet built is also on the
+pending list of the sign-off configuration, signoff/pending, which keeps its best figure and the reason.
+
+Severity:
+
+- *high* breaks a binding row or the macro's function;
+- *medium* breaks a project row or leaves a binding row without margin;
+- *low* costs margin or coverage.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 22 6 24 20 23
+   :widths: 5 24 6 24 20 21
 
    * - #
      - failing case
@@ -23,165 +27,270 @@ leaves a binding row without margin; *low* costs margin or coverage.
      - guard
      - status
    * - R1
-     - input stage dead zone at ss (stack over 1.62 V)
+     - input stage at ss, 1.62 V, -40 C: the stack of both pairs and their tails exceeds VDD and
+       leaves a dead zone where gm is zero
      - high
      - p pair at L 0.5, bodies tied to sources, tails at 0.1 V or less, switch references from
        replica diodes
-     - locked row gm_flatness on the extraction; amp_op (both pairs' currents at VDD/2)
-     - met: both pairs conduct at VDD/2 at every corner, smaller pair current 4.0 (tt), 5.5 (ss),
-       4.0 uA (ff) (design run ``amp_op --schematic``, 06:15 UTC); gm flatness in the README
+     - row gm_flatness on the extraction; design run amp_op (both pairs conduct at VDD/2)
+     - met (datasheet, gm_flatness)
    * - R2
-     - 4x current-switch hand-over bump
+     - the 4x current switch's hand-over bump, 19 to 23% in moderate inversion against a 15% budget
      - medium
      - the bump budgeted; degeneration at gm·Rs 0.3 or less
-     - locked row gm_flatness at every corner; the datasheet's gm plot (``make datasheet``)
-     - gm flatness 15.2 / 15.8 / 14.9 % at tt / ss / ff (nominal run, extracted); the plot is pending with the datasheet
+     - row gm_flatness at every corner; the datasheet's gm curve
+     - met (datasheet, gm_flatness and its gm curve)
    * - R3
-     - class-AB output stack at ss; output PMOS leakage in PD
+     - class-AB output stack does not fit at ss; output PMOS leakage drives the strings in
+       power-down
      - high
      - floating current sources with lvt control devices; output PMOS lvt at L 1
-     - rows thd (every corner) and ipd (ff); saturation margins of amp_op
-     - THD -99.6 / -97.2 / -88.8 dB at tt / ss / ff, ipd 0.194 uA at ff (nominal run); class-AB margins 151 mV (MPAB) and 162 mV (MNAB) at ss
-       (design run ``amp_op --schematic``)
+     - rows thd (every corner) and ipd (ff); saturation margins from amp_op
+     - met (datasheet, thd and ipd)
    * - R4
-     - tap switches off at ss mid-supply
+     - tap switches off at ss mid-supply, so the feedback path runs through megaohms
      - high
      - lvt transmission gates, MN 4/0.15, MP 5/0.35
      - project row switch_ron (bench tapsel_ron)
-     - met: 4.88 kOhm worst (ss) (nominal run)
+     - met (datasheet, switch_ron)
    * - R5
-     - stability only at beta = 1
+     - stability required only at beta = 1: 25 to 35 degrees of margin at 0 dB
      - high
-     - phase margin 60 degrees at every code and in mute; Cf
-     - locked row stability (differential small-step overshoot, 20 pF per output)
-     - met: 5.79 / 4.81 / 7.41% at tt / ss / ff over every code and mute (run F: `.ci/run` on a clean clone of commit 9dff842, 2026-12-24 07:02 UTC)
+     - phase margin of 60 degrees at every code and in mute; Cf from each output to the input it
+       feeds
+     - row stability (differential small-step overshoot, 20 pF per output)
+     - met (datasheet, stability)
    * - R6
-     - loop gain at 3 kHz too low at ss
+     - loop gain at 3 kHz too low at ss for the THD budget
      - medium
-     - THD target -90 dB at ss; GBW at least 3 MHz at ss
-     - row thd; the longfft harmonic table (``make longfft``, doc/longfft.md)
-     - THD -99.6 / -97.2 / -88.8 dB at tt / ss / ff (nominal run); the model's THD at 0 dB -99.57 /
-       -97.26 / -88.78 dB and the harmonic table of every code in doc/longfft.md (`make longfft`, 12:42 UTC here and 12:50 UTC for the committed file;
-       the model's THD is 1.5 to 3 dB optimistic below the fitted level, see the design notes)
+     - THD target -90 dB at ss; gain-bandwidth at least 3 MHz at ss
+     - row thd; the model's harmonic table of every code (long records)
+     - met (datasheet, thd and its harmonics curve)
    * - R7
      - summing stage starved at an extreme source common mode
      - medium
-     - folding sources sized for the active pair's 4I; switch copies into the folding nodes
+     - folding sources sized for the active pair's 4I; switch-current copies into the folding nodes
      - project row gain_source_cm; row iq
-     - **missed at ff**: 0.0154 dB (tt 0.0046, ss 0.0052), pending; the fix (each switch current into both folding nodes of a side) came after the layout was frozen; iq 130.1 uA at tt (nominal run)
+     - missed at ff (datasheet, gain_source_cm), on signoff/pending; the repair is R23
    * - R8
-     - output short opened before the bias started
+     - the output short opened before the bias started
      - medium
-     - SHORT driven by papavol_ctrl: held through reset, released after BOK and a count
+     - SHORT driven by papavol_ctrl, held through reset and released after BOK and a count
      - stretch row wake_step; project row pd_output
-     - wake step **76.4 / 80.3 / 35.5 mV** (stretch, missed, pending), output in power-down 0.137 / 0.517 / 0.101 mV (nominal run)
+     - pd_output met; wake_step missed (datasheet), on signoff/pending; the repair is R24 and R33
    * - R9
-     - supply ramp with PD low leaves the sequencer random
+     - a supply ramp with PD low leaves the sequencer's flip-flops random
      - high
-     - papavol_ctrl held in reset while PD or not BOK
-     - tests/cases/wake_vdd_ramp.sp (20 us ramp): ramp_mute_early, ramp_mute_count
-     - out of CI (30 minutes and more a corner): listed on signoff/pending; figures in the design
-       notes (papavol_bias)
+     - papavol_ctrl held in reset while PD is high or BOK low
+     - supply cases wake_vdd_ramp (rows ramp_mute_early, ramp_mute_count) and wake_vdd_dip
+     - open: run outside CI, on signoff/pending
    * - R10
      - power-down current of the clocked logic
      - medium
-     - clock gating; only the synchroniser clocked in reset
+     - clock gating, with only the synchroniser clocked in reset
      - row ipd at ff with 1 ns clock edges
-     - 0.194 uA at ff (nominal run)
+     - met (datasheet, ipd)
    * - R11
-     - VOCTL applied combinationally
+     - VOCTL applied combinationally, so a skewed change can pass through 0 dB or mute
      - high
-     - VOCTL registered, applied after two equal samples
-     - locked row logic_bench (bench rtl)
-     - 0 failures of 12 checks (tests/rtl/run.sh, 2026-12-23)
+     - VOCTL registered and applied after two equal samples
+     - row logic_bench (skewed and glitching VOCTL changes)
+     - met (datasheet, logic_bench)
    * - R12
-     - amplifier noise with flicker
+     - amplifier noise without flicker in the budget
      - low
-     - amplifier at most 45 nV/√Hz, flicker corner 300 Hz or less
+     - amplifier at most 45 nV/√Hz with a flicker corner of 300 Hz or less
      - stretch row noise
-     - 26.2 / 24.5 / 27.6 uVrms (stretch, missed at tt and ff, pending) (nominal run)
+     - missed (datasheet, noise), on signoff/pending; the repair is R25
    * - R13
-     - common-mode loop 1 to 4 degrees from oscillating: positive common-mode feedback through the
-       current switches, 18 pF on CMC; rail-to-rail oscillation at ff after MUTE's release
+     - common-mode loop 1 to 4 degrees from oscillation: positive common-mode feedback through the
+       current switches and 18 pF on CMC; rail-to-rail oscillation at ff after MUTE's release
      - high
-     - copies of the switch currents into the folding nodes (hand-over common-mode neutral); folding
-       source split into a fixed part from a filtered copy of IBP and a small CMFB-driven part
-     - locked rows cm_stability and wake_time; loop.cm_pm_min_deg printed; project row
-       wake_mismatch (10 samples a corner); wake.cm_exc_mv printed
-     - cm_stability met: 4.65 / 7.88 / 3.04% at tt / ss / ff, CM margin at least 69.9 / 63.9 / 70.7
-       degrees; wake 15.85 / 16.20 / 15.55 us, in 10 mismatch samples at tt 15.85 us worst (run F:
-       `.ci/run` on a clean clone of commit 9dff842, 2026-12-24 07:02 UTC); the wiring of the drawn
-       core had cost 18 degrees (design notes, fifth round). wake_mismatch runs at tt only in CI; in
-       design runs at ff 9 of 10 samples 15.54 to 15.56 us and sample 8 14.56 us on a miscount of the
-       simulated logic, at ss 16.18 to 16.21 us (pending; design notes, sixth round: the wake bench
-       now runs at trtol=1, at the default the transistor-level flip-flops took wrong states).
-       CM excursion from PD's release to MUTE's release 834 / 760 / 891 mV (run F)
+     - switch-current copies into the folding nodes; folding source split into a fixed part and a
+       small CMFB-driven part
+     - rows cm_stability and wake_time; project row wake_mismatch (10 samples); the common-mode
+       margin and excursion printed by the loop and wake benches
+     - met at tt (datasheet, cm_stability, wake_time and wake_mismatch); wake_mismatch at ss and ff
+       runs outside CI and is open, on signoff/pending
    * - R14
-     - output common mode 111 to 221 mV off with the source at a rail; CMFB tail out of saturation
+     - output common mode far from VDD/2 with the source at a rail; CMFB tail out of saturation
      - medium
-     - the neutral hand-over of R13; CMFB sense pair with headroom at ss
-     - project rows wake_cm_source_vss and wake_cm_source_vdd (at most 20 mV)
-     - **missed**: 27.8 / 8.7 mV (tt), 36.8 / 39.3 mV (ss), 16.1 / 11.2 mV (ff) with the source at
-       VSS / VDD; pending (run F: `.ci/run` on a clean clone of commit 9dff842, 2026-12-24 07:02 UTC)
+     - the common-mode neutral hand-over of R13; CMFB sense pair with headroom at ss
+     - project rows wake_cm_source_vss and wake_cm_source_vdd
+     - missed (datasheet), on signoff/pending; the repair is R22
    * - R15
      - no bench excited the common-mode loop; sources of 0 Ohm; 20 pF to VSS in one bench only
      - high
-     - common-mode step at every code and in mute (SHORT open and closed); sources through 100 Ohm;
-       digital pins through kit buffers; 20 pF from each output to VSS on every macro bench but thd
-     - locked rows stability and cm_stability
-     - built; figures as R5 and R13
+     - common-mode step at every code and in mute; sources through 100 Ohm; digital pins through kit
+       buffers; 20 pF from each output to VSS on every macro bench but thd
+     - rows stability and cm_stability
+     - met (datasheet, stability and cm_stability)
    * - R16
-     - input pairs in weak inversion (gm/Id 22 to 26 /V at ss)
+     - input pairs in weak inversion, not strong inversion as the specification requires
      - medium
      - pairs in strong inversion: gm/Id at most 12 /V at VDD/2 at every corner
-     - operating-point table (amp_op, schematic only); gm_flatness; offset
-     - **missed for the p pair**: gm/Id (n pair / p pair) 11.6 / 20.1 (tt), 14.2 / 21.6 (ss),
-       10.3 / 17.8 /V (ff); overdrive 141 / 148 mV (tt), 109 / 137 mV (ss), 168 / 138 mV (ff) (design
-       run ``amp_op --schematic``, 06:15 UTC). A p pair at gm/Id 12 with L 0.35 to 0.5 needs about
-       100 uA a device for the offset row; see the design notes. Listed on signoff/pending
+     - operating points of both pairs from amp_op at every corner; gm_flatness; offset
+     - missed for the p pair and for the n pair at ss, on signoff/pending; the analysis is R26
    * - R17
-     - BOK trips under the amplifier's headroom; the start-up latch re-armed only by PD
+     - BOK trips under the amplifier's headroom; the start-up latch is re-armed only by PD
      - high
-     - headroom detectors (a replica of the input stack and a floor); latch re-armed by the headroom
-       flag
-     - locked row startup; cases wake_vdd_ramp (1 ms) and wake_vdd_dip
-     - startup 1.77 / 2.33 / 1.56 us (nominal run); the supply cases run out of CI (listed on signoff/pending)
+     - headroom detectors (a replica of the input stack and a floor); latch re-armed by the
+       headroom flag
+     - row startup; supply cases wake_vdd_ramp (1 ms) and wake_vdd_dip
+     - startup met (datasheet); the supply cases run outside CI and are open, on signoff/pending
    * - R18
-     - the gm bench read devices by name
+     - the gm bench read pair devices by name, so it could not run on the extraction
      - high
      - gm from terminal quantities (the summing stage's response through Cc)
-     - locked row gm_flatness in signoff/papavol_amp.toml, on the extraction
-     - 15.2 / 15.8 / 14.9 % at tt / ss / ff (nominal run, extracted)
+     - row gm_flatness of the drawn amplifier, on the extraction
+     - met (datasheet, rows of the drawn amplifier)
    * - R19
-     - CODE register without reset
+     - CODE register without reset, so the reset test sees unknown outputs
      - medium
-     - CODE and its two samples reset to the mute code 1001 with MUTE (asynchronous, on the counter's
-       reset)
-     - locked rows logic_reset and logic_bench (RTL, and the same benches on the routed netlists)
-     - met: reset_unknown_outputs 0 in 6 resets, rtl_failures 0 of 9324 checks; on the routed
-       netlists 0 unknown and 0 failures of 9323 (``signoff sim signoff/papavol.toml rtl flow --corner
-       tt``, 12:27 UTC); planted fault ctrl_two_sample_dropped
+     - CODE and its two samples reset to the mute code 1001 with MUTE, asynchronously
+     - rows logic_reset and logic_bench, on the RTL and on the routed netlists; planted fault
+       ctrl_two_sample_dropped
+     - met (datasheet, logic_reset and logic_bench)
    * - R20
      - gated counter clock from an and2_0: the counter raced with a 2 ns CLK edge
      - high
-     - the kit's clock-gate cell (sky130_fd_sc_hd__dlclkp_1) with a clkbuf_2 on each gated clock
-     - project row wake_slow_clock (CLK edges of about 9.3 ns at the pin, 15 ns at ss); locked rows
-       setup_slack and hold_slack (the flow, CLK edges of 1 to 10 ns); the logic simulated as the flow
-       routed it (clock tree buffers between the pin and every flip-flop)
-     - flow: setup slack 9.20 ns, hold slack 0.191 ns, no route violations (same run as R19);
-       **open**: in run F (`.ci/run` on a clean clone of commit 9dff842) wake_slow_clock gave no value
-       at tt, 16.21 us at ss and 9.55 us at ff on a miscount: the transistor-level flip-flops take a
-       wrong state within one time step of the whole macro's run, and which corner miscounts moves with
-       the record and the time step (design notes, sixth round); the routed logic alone with the same
-       CLK edge at ss counts correctly with a 0.5 ns largest step (third round); a run of the whole
-       macro with such a step takes too long for CI; pending
+     - the kit's clock-gate cell with a clock buffer on each gated clock
+     - project row wake_slow_clock; rows setup_slack and hold_slack; the logic guard of R34
+     - setup_slack and hold_slack met (datasheet); wake_slow_clock open, on signoff/pending (R27,
+       R34)
    * - case 1
      - output common mode after a wake-up with the source at a rail
      - medium
      - common-mode range of the folding stage; the neutral hand-over
      - project rows wake_cm_source_vss and wake_cm_source_vdd
      - as R14
+   * - R21
+     - mute attenuation at DC by .tf reads 86.7 dB at ss and 88.2 dB at ff, while .ac from 0.01 Hz
+       gives 118.8 dB at the same operating point; the figure follows ngspice's route to the
+       operating point
+     - medium
+     - DC attenuation measured by .ac at 1 Hz from a converged operating point; a run whose .op did
+       not converge is void
+     - project row mute_atten_dc at every corner; a design run at tt comparing .ac at 1 Hz with the
+       difference of two .op points
+     - open
+   * - R22
+     - output common mode on the extracted core 29.7 mV below VDD/2 at ss with the source at
+       mid-supply; the CMFB's DC loop gain is about 27 dB and VCMREF sits 4.5 mV low
+     - medium
+     - CMFB DC loop gain of 40 dB or more; VCMREF from a symmetric divider; within 20 mV of VDD/2
+       for any source, every corner and sample
+     - project rows wake_cm_source_vss and wake_cm_source_vdd; a design case printing the common
+       mode and each tail's, cascode's and CMFB device's saturation margin
+     - open, listed on signoff/pending
+   * - R23
+     - 0 dB gain moves 0.0172 dB at ff with the source at 0.1·VDD: the p cascode keeps 54 to 57 mV
+       of saturation margin
+     - medium
+     - 80 mV of saturation margin for every tail, cascode and CMFB device with the source at either
+       rail; each switch current copied into both folding nodes of a side
+     - project row gain_source_cm at every corner; the design case of R22
+     - open, listed on signoff/pending
+   * - R24
+     - wake step 83.4 mV at ss on the extracted core: IBN comes up before IBP, both cascodes cut off
+       and the halves drift apart through unequal couplings while the output short is 853 to
+       1110 Ohm
+     - low
+     - IBP no later than IBN, or A and B held at their rails until the bias settles; switches across
+       A and B while SHORT is high; output short at most 200 Ohm; mirror-symmetric halves
+     - stretch row wake_step on the extraction; the largest differential output from PD's release
+       until 1 us after BOK; a design run at ss with a 2 ns largest step; the extraction's coupling
+       imbalance
+     - open, listed on signoff/pending
+   * - R25
+     - noise 25.1 to 28.6 uVrms against 25: the folding sinks, the CMFB's share of the sources and
+       the fixed sources give half the power, almost all flicker
+     - low
+     - more area at the same W/L for the sinks and fixed sources, not for the CMFB's share (R31)
+     - stretch row noise at every corner
+     - open, listed on signoff/pending
+   * - R26
+     - the p pair cannot reach gm/Id 12 /V at ss within the headroom and current budgets; a 16/2 p
+       pair found no operating point at ss
+     - medium
+     - p pair kept in moderate inversion with light degeneration, its row printed as missed with its
+       best figure; n pair brought to 12 /V where the offset keeps its margin
+     - R16's operating points at every corner; offset row
+     - open, listed on signoff/pending
+   * - R27
+     - the transistor-level sequencer miscounts in ngspice with a slow CLK edge; the whole-macro
+       wake at tt never releases MUTE, while the same deck with papavol_ctrl in Icarus counts right
+       at every corner
+     - medium
+     - mixed-mode logic (gate-level Icarus with the kit's cells at its pins) in the whole-macro
+       transient benches; iq and ipd keep transistor logic; R20's guard as in R34
+     - project rows wake_slow_clock and wake_mismatch at every corner in CI
+     - open
+   * - R28
+     - on a fresh clone the README's first command stops for want of the drawn core; an edit of the
+       amplifier's schematic gave identical figures, because the benches ran the old extraction
+     - high
+     - bench targets build what they need; the drawn core is rebuilt when its schematic or script
+       changes, and its sizes come from the schematic's netlist or are checked against it
+     - CI runs the README's first command on its clean clone
+     - open
+   * - R29
+     - the figures live in four records that disagree; the design notes are run logs that speak of
+       the work's organisation and quote removed decks
+     - low
+     - one table of figures, the datasheet made from the sign-off run; the README, this table and
+       the pending list point to it; records in the project's own terms
+     - the documents read against the datasheet before each release
+     - open
+   * - R30
+     - the schematics are grids of labelled devices with no wires, so the topology cannot be read
+     - low
+     - the amplifier's signal path drawn with wires, labels kept for bias and power-down; a picture
+       of each schematic in the documents
+     - the schematics read before each release
+     - open, listed on signoff/pending
+   * - R31
+     - the noise fix as first written enlarged the CMFB's share of the folding source too, about
+       11 degrees lost against 3.9 degrees of common-mode margin at ss; larger fixed sources slew
+       after PD's release
+     - high
+     - the CMFB's share keeps its small gates and gets less current; VPF and NSB get a fast start
+       and the output stage stays held until they settle
+     - row cm_stability at every corner; the wake bench's common-mode excursion; noise row
+     - open, listed on signoff/pending
+   * - R32
+     - the common-mode accuracy budget left out the CMFB's own mismatch (5.8 mV sigma from the
+       sense pair), so about 9% of samples land beyond 10 mV
+     - medium
+     - CMFB input-referred mismatch at most 2 mV sigma; its sense-node pole moved up and the
+       common-mode margin rechecked
+     - R22's rows, and a design run of 10 samples at ss
+     - open, listed on signoff/pending
+   * - R33
+     - the wake step from SHORT's release to MUTE's is the amplifier's offset, about 5.8 mV in a bad
+       sample
+     - low
+     - the step budgeted as the offset (0.5 mV of input offset sigma, the offset trim's work);
+       SHORT never released on MUTE's edge
+     - stretch row wake_step at every corner; a design run over 10 samples at ss
+     - open, listed on signoff/pending
+   * - R34
+     - in mixed mode the pin's clock buffers sharpen a 10 ns CLK edge, so wake_slow_clock can no
+       longer fail as R20 did
+     - medium
+     - the routed logic alone as transistors with 1 ns and 10 ns edges, 0.5 ns largest step and
+       trtol=1 at each corner, its count equal to the Icarus count
+     - the logic guard at every corner; hold_slack
+     - open
+   * - R35
+     - CI does not close in 30 minutes: the six largest benches take 23,100 CPU-seconds against
+       14,400, and most of the gains bench's operating points fall back to a transient one
+     - high
+     - a CPU budget for each bench summing to 14,400 s; operating points that converge; the
+       mixed-mode logic before the wake-up work
+     - CI's time, and each bench's CPU printed by the sign-off run
+     - open
 
-The crossings of the specification's ranges beyond its three corners (ss at 1.98 V, ff at 1.62 V,
-ss devices with low R and C, ff devices with high R and C) were run once outside CI with each
-block's shortest bench; their results are in the design notes.
+The crossings of the specification's ranges beyond its three corners (ss at 1.98 V, ff at 1.62 V, ss
+devices with low R and C, ff devices with high R and C) were run once outside CI with each block's
+shortest bench. Their results are in the Papavol design notes, section "Simulation and CI time".

@@ -1,4 +1,4 @@
-"""Papavol long records: THD+N and the harmonic table at 1 kHz for every code, through the model."""
+"""Papavol long records through the model"""
 import argparse
 import datetime
 import os
@@ -120,7 +120,7 @@ def main():
              "closed forms, without a record.",
              "- The distortion polynomial is fitted at one level (code 0000, 2 Vpp out); under it the model's THD is "
              "optimistic: at tt the transistors gave -102.5 dB at code 0001 and -106.4 dB at code 0010 with this "
-             "source, where the model says -104.0 and -109.4 dB (Papavol design notes, third round, the Python model: failures and fixes). Where the record's THD lies "
+             "source, where the model says -104.0 and -109.4 dB (Papavol design notes, section 'The model'). Where the record's THD lies "
              "above the model's, it is the record's noise in the harmonics' bins.", ""]
     ok = True
     for i, folder in enumerate(a.folders):

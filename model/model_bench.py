@@ -1,4 +1,4 @@
-"""Papavol model bench: block benches at the corner, the model's fit, and the transistor reference."""
+"""Papavol model bench"""
 import json
 import os
 import re
@@ -16,171 +16,161 @@ DECKS = {
     "model_string": "benches/model/model_string.sp",
     "model_amp": "benches/model/model_amp.sp",
     "model_thd": "benches/model/model_thd.sp",
-    "model_ref": "benches/gains.sp",        # the transistor reference: the gains bench itself
+    "model_ref": "benches/gains.sp",
 }
-# the sign-off runs' ngspice settings (the kit's compatibility mode)
-KITCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
+KIT_CELL = re.compile(r"\b(sky130_fd_sc_hd__\w+)")
 
 
 class SimError(Exception):
     """A simulation that failed or printed no usable result."""
 
 
-def env(name):
+def environment(name):
     value = os.environ.get(name, "")
     if not value:
         raise SimError(f"${name} is not set: run this through `signoff sim` (a command bench)")
     return value
 
 
-def deck_text(path, header, netlist):
-    """The deck with the corner's header and the cells after its title; relative includes made absolute."""
-    with open(os.path.join(ROOT, path)) as fh:
-        lines = fh.read().splitlines()
-    out = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
-    base = os.path.dirname(os.path.join(ROOT, path))
-    for line in lines[1:]:
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include" and not os.path.isabs(words[1].strip('"')):
-            line = f'.include "{os.path.normpath(os.path.join(base, words[1].strip(chr(34))))}"'
-        out.append(line)
-    return "\n".join(out) + "\n"
+def include_path(line, base):
+    """The file of an .include line, made absolute against base; None for any other line."""
+    words = line.split()
+    if len(words) != 2 or words[0].lower() != ".include":
+        return None
+    path = words[1].strip('"')
+    return os.path.normpath(path if os.path.isabs(path) else os.path.join(base, path))
 
 
-def included(path, seen=None):
-    """The file and every file it includes, recursively (relative to the including file)."""
+def included_files(path, seen=None):
+    """The file and every file that it includes, recursively."""
     seen = [] if seen is None else seen
     path = os.path.normpath(path)
     if path in seen or not os.path.isfile(path):
         return seen
     seen.append(path)
-    with open(path) as fh:
-        for line in fh:
-            words = line.split()
-            if len(words) == 2 and words[0].lower() == ".include":
-                inc = words[1].strip('"')
-                included(inc if os.path.isabs(inc) else os.path.join(os.path.dirname(path), inc), seen)
+    with open(path) as handle:
+        for line in handle:
+            other = include_path(line, os.path.dirname(path))
+            if other:
+                included_files(other, seen)
     return seen
 
 
-def kit_cells(deck, workdir):
-    """The kit's standard cells that the deck's logic uses, copied from the kit's SPICE library."""
-    names = set()
-    for path in included(deck):
-        with open(path) as fh:
-            names |= set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", fh.read()))
-    if not names:
-        return None
-    blocks, keep = [], False
-    with open(KITCELLS) as fh:
-        for line in fh:
-            words = line.split()
-            if words[:1] == [".subckt"] and len(words) > 1:
-                keep = words[1] in names
-                if keep:
-                    names.discard(words[1])
-            if keep:
-                blocks.append(line)
-            if words[:1] == [".ends"]:
-                keep = False
-    names = {n for n in names if not any(f".subckt {n} " in b for b in blocks)}
-    if names:
-        raise SimError(f"kit cells not found in {KITCELLS}: {sorted(names)}")
-    out = os.path.join(workdir, "kitcells.spice")
-    with open(out, "w") as fh:
-        fh.write("* the kit's standard cells used by the deck\n" + "".join(blocks))
-    return out
+def check_kit_cells(deck, netlist):
+    """Stops when the deck uses a kit cell that the sign-off netlist does not define."""
+    used, defined = set(), set()
+    for path in included_files(deck):
+        with open(path) as handle:
+            text = handle.read()
+        used |= {name for name in KIT_CELL.findall(text) if not re.search(rf"(?im)^\.subckt\s+{name}\s", text)}
+    for path in included_files(netlist):
+        with open(path) as handle:
+            defined |= set(re.findall(r"(?im)^\.subckt\s+(\S+)", handle.read()))
+    missing = sorted(used - defined)
+    if missing:
+        raise SimError(f"{os.path.basename(deck)} uses kit cells that $SIGNOFF_NETLIST does not hold "
+                       f"(name them in the model bench's cell list): {', '.join(missing)}")
 
 
-def run_deck(name, workdir, header, netlist, expect):
-    """Runs one deck in workdir; returns its figures. Fails on an ngspice error or a missing figure."""
-    sp = os.path.join(workdir, name + ".sp")
-    log = os.path.join(workdir, name + ".log")
-    with open(sp, "w") as fh:
-        fh.write(deck_text(DECKS[name], header, netlist))
-    cells = kit_cells(sp, workdir)
-    if cells:
-        with open(sp) as fh:
-            lines = fh.read().splitlines()
-        lines.insert(3, f'.include "{cells}"')
-        with open(sp, "w") as fh:
-            fh.write("\n".join(lines) + "\n")
-    t0 = time.time()
-    with open(log, "w") as fh:
-        rc = subprocess.run(["ngspice", "-b", sp], cwd=workdir, stdout=fh, stderr=subprocess.STDOUT).returncode
-    with open(log) as fh:
-        text = fh.read()
-    errors = [ln for ln in text.splitlines() if ln.lstrip().lower().startswith("error")]
-    if rc != 0 or errors:
-        raise SimError(f"{name}: ngspice exit {rc}; {errors[0] if errors else 'see ' + log}")
-    figs = pm.parse_figures(text)
-    for e in expect:
-        pm.number(figs, e, f"{name} ({log})")
-    print(f"# {name}: {time.time() - t0:.1f} s", file=sys.stderr)
-    return figs
+def deck_text(path, header, netlist):
+    """The deck with the corner's header and the cells after its title, its own includes made absolute."""
+    with open(os.path.join(ROOT, path)) as handle:
+        lines = handle.read().splitlines()
+    base = os.path.dirname(os.path.join(ROOT, path))
+    out = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
+    for line in lines[1:]:
+        other = include_path(line, base)
+        out.append(f'.include "{other}"' if other else line)
+    return "\n".join(out) + "\n"
+
+
+def write_decks(folder, header, netlist):
+    """Every deck in the run folder, each checked for kit cells before any simulation starts."""
+    for name, path in DECKS.items():
+        deck = os.path.join(folder, name + ".sp")
+        with open(deck, "w") as handle:
+            handle.write(deck_text(path, header, netlist))
+        check_kit_cells(deck, netlist)
+
+
+def run_deck(name, folder, expected):
+    """Runs one deck in the run folder and returns its figures; an ngspice error or a missing figure stops it."""
+    deck = os.path.join(folder, name + ".sp")
+    log = os.path.join(folder, name + ".log")
+    started = time.time()
+    with open(log, "w") as handle:
+        code = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT).returncode
+    with open(log) as handle:
+        text = handle.read()
+    errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
+    if code != 0 or errors:
+        raise SimError(f"{name}: ngspice exit {code}; {errors[0] if errors else 'see ' + log}")
+
+    figures = pm.parse_figures(text)
+    for figure in expected:
+        pm.number(figures, figure, f"{name} ({log})")
+    print(f"# {name}: {time.time() - started:.1f} s", file=sys.stderr)
+    return figures
 
 
 def main():
-    t0 = time.time()
-    header = env("SIGNOFF_HEADER")
-    netlist = env("SIGNOFF_NETLIST")
-    workdir = env("SIGNOFF_DIR")
+    started = time.time()
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    folder = environment("SIGNOFF_DIR")
     corner = {"name": os.environ.get("SIGNOFF_CORNER", ""), "process": os.environ.get("SIGNOFF_PROCESS", ""),
-              "vdd": float(env("SIGNOFF_VDD")), "temp": float(env("SIGNOFF_TEMP")),
+              "vdd": float(environment("SIGNOFF_VDD")), "temp": float(environment("SIGNOFF_TEMP")),
               "seed": os.environ.get("SIGNOFF_SEED", "")}
-    with open(os.path.join(workdir, ".spiceinit"), "w") as fh:
-        fh.write(SPICEINIT)
+    write_decks(folder, header, netlist)
 
-    # the feedback network of each code
-    fs = run_deck("model_string", workdir, header, netlist,
-                  [f"{n}{k}" for k in range(pm.CODES) for n in ("rin", "rf", "yin_re", "yin_im", "yf_re", "yf_im")])
-    m = {"corner": corner, "rs_ohm": 100.0, "string": pm.fit_string(fs)}   # rs: the gains bench's source
+    # feedback network of each code, with the gains bench's 100 Ohm source
+    string_figures = run_deck("model_string", folder,
+                              [f"{name}{code}" for code in range(pm.CODES)
+                               for name in ("rin", "rf", "yin_re", "yin_im", "yf_re", "yf_im")])
+    model = {"corner": corner, "rs_ohm": 100.0, "string": pm.fit_string(string_figures)}
 
-    # the amplifier: open loop, offset, noise
-    fa = run_deck("model_amp", workdir, header, netlist, ["vos_in_uv", "out_cm_mv", "amp_done"])
-    ac = pm.table_file(os.path.join(workdir, "amp_ac.txt"), 3, "amplifier bench")
-    nz = pm.table_file(os.path.join(workdir, "amp_noise.txt"), 2, "amplifier bench")
-    amp = pm.fit_open_loop(ac[:, 0], ac[:, 1] + 1j * ac[:, 2])
-    amp.update({"vos_in_uv": pm.number(fa, "vos_in_uv", "model_amp"),
-                "out_cm_mv": pm.number(fa, "out_cm_mv", "model_amp"),
-                "noise_f_hz": nz[:, 0].tolist(), "noise_en_v": nz[:, 1].tolist()})
-    m["amp"] = amp
+    # amplifier open loop, offset and noise
+    amp_figures = run_deck("model_amp", folder, ["vos_in_uv", "out_cm_mv", "amp_done"])
+    response = pm.table_file(os.path.join(folder, "amp_ac.txt"), 3, "amplifier bench")
+    noise = pm.table_file(os.path.join(folder, "amp_noise.txt"), 2, "amplifier bench")
+    amp = pm.fit_open_loop(response[:, 0], response[:, 1] + 1j * response[:, 2])
+    amp.update({"vos_in_uv": pm.number(amp_figures, "vos_in_uv", "model_amp"),
+                "out_cm_mv": pm.number(amp_figures, "out_cm_mv", "model_amp"),
+                "noise_f_hz": noise[:, 0].tolist(), "noise_en_v": noise[:, 1].tolist()})
+    model["amp"] = amp
 
-    # distortion: the closed loop's 1 kHz record
-    run_deck("model_thd", workdir, header, netlist, ["thd_done"])
-    rec = pm.table_file(os.path.join(workdir, "thd_record.txt"), 2, "THD bench")
-    h = pm.record_harmonics(rec[:-1, 0], rec[:-1, 1])
-    m["distortion"] = pm.fit_distortion(h, m)
-    pm.check_params(m)
+    # distortion from the closed loop's 1 kHz record
+    run_deck("model_thd", folder, ["thd_done"])
+    record = pm.table_file(os.path.join(folder, "thd_record.txt"), 2, "THD bench")
+    harmonics = pm.record_harmonics(record[:-1, 0], record[:-1, 1])
+    model["distortion"] = pm.fit_distortion(harmonics, model)
+    pm.check_params(model)
 
-    # the transistor reference: the gains bench on papavol_core
-    fr = run_deck("model_ref", workdir, header, netlist, [f"g{k}" for k in range(pm.CODES)])
-    ref_g = [pm.number(fr, f"g{k}", "model_ref") for k in range(pm.CODES)]
-    m["reference"] = {"gains_db": ref_g, "step_error_db": pm.number(fr, "step_error_db", "model_ref")}
+    # transistor reference: the gains bench on papavol_core
+    reference_figures = run_deck("model_ref", folder, [f"g{code}" for code in range(pm.CODES)])
+    reference_gains = [pm.number(reference_figures, f"g{code}", "model_ref") for code in range(pm.CODES)]
+    model["reference"] = {"gains_db": reference_gains,
+                          "step_error_db": pm.number(reference_figures, "step_error_db", "model_ref")}
 
-    fg = pm.figures(m)
-    agree = pm.step_agreement(fg["step_err_db"], pm.step_errors(ref_g))
-    with open(os.path.join(workdir, "model_params.json"), "w") as fh:
-        json.dump(m, fh, indent=1)
-    with open(os.path.join(workdir, "model_table.md"), "w") as fh:
-        fh.write("\n".join(pm.table(m, ref_g)) + "\n")
+    # figures and tables
+    model_figures = pm.figures(model)
+    agreement = pm.step_agreement(model_figures["step_err_db"], pm.step_errors(reference_gains))
+    with open(os.path.join(folder, "model_params.json"), "w") as handle:
+        json.dump(model, handle, indent=1)
+    with open(os.path.join(folder, "model_table.md"), "w") as handle:
+        handle.write("\n".join(pm.table(model, reference_gains)) + "\n")
 
-    out = {"step_agree_db": agree, "step_err_max_db": fg["step_err_max_db"], "thd_db": fg["thd_db"],
-           "ref_step_err_db": pm.worst(pm.step_errors(ref_g)), "noise_uvrms": fg["noise_uvrms"],
-           "offset_mv": fg["offset_mv"], "loop_gain_1k_db": fg["loop_gain_1k_db"],
-           "a0_db": 20 * np.log10(amp["a0"]), "pole1_hz": amp["poles_hz"][0], "pole2_hz": amp["poles_hz"][1],
-           "olfit_err_db": amp["fit_err_db"], "record_thd_db": m["distortion"]["record_thd_db"]}
-    for k, g in enumerate(fg["gains_db"]):
-        out[f"g{k}"] = g
-    for name, value in out.items():
+    printed = {"step_agree_db": agreement, "step_err_max_db": model_figures["step_err_max_db"],
+               "thd_db": model_figures["thd_db"], "ref_step_err_db": pm.worst(pm.step_errors(reference_gains)),
+               "noise_uvrms": model_figures["noise_uvrms"], "offset_mv": model_figures["offset_mv"],
+               "loop_gain_1k_db": model_figures["loop_gain_1k_db"], "a0_db": 20 * np.log10(amp["a0"]),
+               "pole1_hz": amp["poles_hz"][0], "pole2_hz": amp["poles_hz"][1], "olfit_err_db": amp["fit_err_db"],
+               "record_thd_db": model["distortion"]["record_thd_db"]}
+    for code, gain in enumerate(model_figures["gains_db"]):
+        printed[f"g{code}"] = gain
+    for name, value in printed.items():
         print(f"{name} = {value:.6g}")
-    print(f"# model bench at {corner['name']}: {time.time() - t0:.0f} s", file=sys.stderr)
+    print(f"# model bench at {corner['name']}: {time.time() - started:.0f} s", file=sys.stderr)
     return 0
 
 

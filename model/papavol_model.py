@@ -1,4 +1,4 @@
-"""Papavol model: gains, step errors, offset, noise and distortion from the block benches' parameters."""
+"""Papavol behavioural model"""
 import json
 import math
 import sys

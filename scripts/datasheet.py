@@ -1,20 +1,11 @@
 #!/usr/bin/env python3
-"""Papavol datasheet: doc/datasheet.md and its plots, from a sign-off run and the datasheet's curves.
-
-    python3 scripts/datasheet.py [--curves build/datasheet]
-
-Reads build/signoff/papavol/ and build/signoff/papavol_amp/ (values.csv and report.json of the last
-`signoff run` of each configuration), the limits of signoff/papavol.limits.toml, signoff/papavol.toml
-and signoff/papavol_amp.limits.toml, the curve runs under --curves (`make datasheet` makes them with
-`signoff sim ... bode gm wake --corner tt`) and the model's long records (doc/longfft.md, written by
-`make longfft`). Any of them missing stops the script: a datasheet is never written from
-part of its inputs.
-"""
+"""Papavol datasheet"""
 import argparse
 import csv
 import datetime
 import json
 import re
+import statistics
 import subprocess
 import sys
 import tomllib
@@ -22,218 +13,382 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc"
-CODES = [f"{k:04b}" for k in range(9)]
+CODES = [f"{code:04b}" for code in range(9)]
+CORNERS = ("tt", "ss", "ff")
+CURVE_COMMAND = "signoff sim tests/cases/design_runs.toml bode gm wake --corner tt,ss,ff --samples 0 --out {}"
 
 PINS = [
     ("INP, INN", "analog in", "differential source; input resistance 200 kOhm (0 dB) to about 376 kOhm (-24 dB) per side"),
     ("OUTP, OUTN", "analog out", "differential output, common mode VDD/2; load 10 kOhm || 20 pF between them, 20 pF each to VSS"),
     ("VDD, VSS", "supply", "1.62 to 1.98 V"),
     ("PD", "digital in", "1 = power-down (asynchronous): outputs shorted, bias off"),
-    ("CLK", "digital in", "1 MHz sequencer clock; edges of 1 to 10 ns"),
-    ("VOCTL3..0", "digital in", "gain code: 0000 = 0 dB .. 1000 = -24 dB in 3 dB steps; 1001 and the unused codes 1010..1111 mute; sampled twice on CLK and applied when both samples agree"),
+    ("CLK", "digital in", "1 MHz sequencer clock, edges of 1 to 10 ns"),
+    ("VOCTL3..0", "digital in", "gain code, 0000 = 0 dB to 1000 = -24 dB in 3 dB steps; 1001 and the unused codes "
+     "1010 to 1111 mute; sampled twice on CLK and applied when both samples agree"),
 ]
+NETLISTS = {"layout": "extracted", "schematic": "papavol_amp extracted, other cells from schematics",
+            "configured": "configured netlists"}
+LOGIC = {frozenset({"papavol_ctrl_cosim"}): "gate-level Icarus (mixed mode)",
+         frozenset({"papavol_ctrl"}): "transistors",
+         frozenset({"papavol_ctrl", "papavol_ctrl_cosim"}): "transistors beside gate-level Icarus",
+         frozenset(): "no sequencer"}
 
 
-def fail(msg):
-    sys.exit(f"datasheet: {msg}")
+def fail(message):
+    sys.exit(f"datasheet: {message}")
 
 
-def read_toml(path, seen=None):
-    """A configuration with its includes, as a list of [[spec]] tables."""
-    seen = seen or set()
+def show(path):
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def read_config(path, seen=None):
+    """Rows, benches and corners of a configuration and its includes; each row knows the file that holds it."""
+    seen = set() if seen is None else seen
     if path in seen:
-        return []
+        return [], {}, []
     seen.add(path)
+    if not (ROOT / path).is_file():
+        fail(f"{path} is missing")
     data = tomllib.loads((ROOT / path).read_text())
-    specs = []
-    inc = data.get("include", [])
-    for p in [inc] if isinstance(inc, str) else inc:
-        specs += read_toml(p, seen)
-    return specs + data.get("spec", [])
+    rows, benches, corners = [], {}, []
+    includes = data.get("include", [])
+    for other in [includes] if isinstance(includes, str) else includes:
+        more_rows, more_benches, more_corners = read_config(other, seen)
+        rows += more_rows
+        benches |= more_benches
+        corners += more_corners
+    rows += [dict(row, file=path) for row in data.get("spec", [])]
+    benches |= {bench["name"]: bench for bench in data.get("bench", [])}
+    corners += data.get("corner", [])
+    return rows, benches, corners
 
 
-def read_run(name, runs):
-    run = runs / name
-    report, values = run / "report.json", run / "spec/values.csv"
-    for f in (report, values):
-        if not f.is_file():
-            fail(f"{f} is missing: run `signoff run signoff/{name}.toml` first")
-    rep = json.loads(report.read_text())
-    when = datetime.datetime.fromtimestamp(report.stat().st_mtime, datetime.timezone.utc)
-    rows = {}
-    with values.open() as fh:
-        for r in csv.DictReader(fh):
-            try:
-                v = float(r["value"])
-            except ValueError:
-                fail(f"{values}: value {r['value']!r} of row {r['row']} is not a number")
-            rows.setdefault(r["row"], []).append((r["where"], v, r["unit"], r["netlist"]))
-    return rep, when, rows
-
-
-def source_word(netlists):
-    # signoff's labels: "schematic" where the macro's decks ran with papavol_amp extracted and the other
-    # cells from their schematics; "configured" for a cell's or command's own configured netlist
-    words = {"layout": "extracted", "schematic": "amplifier extracted, other cells schematic",
-             "configured": "configured netlist (schematic or command)", "command": "command"}
-    return ", ".join(sorted({words.get(n, n) for n in netlists}))
-
-
-def commit():
-    rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return rev.stdout.strip() + (" with uncommitted changes" if dirty else "") if rev.returncode == 0 else "unknown"
-
-
-def row_table(specs, rows, runname):
-    out = ["| row | what | min | typ (tt) | max | limit | unit | where run | netlist |",
-           "|---|---|---|---|---|---|---|---|---|"]
-    for s in specs:
-        vals = rows.get(s["name"])
-        lim = (f"at least {s['min']}" if "min" in s else "") + (f"at most {s['max']}" if "max" in s else "")
-        if not vals:
-            out.append(f"| {s['name']} | {s.get('about', '')} | | | | {lim} | {s.get('unit', '')} | not in {runname} | |")
-            continue
-        nums = [v for _, v, _, _ in vals]
-        typ = [v for w, v, _, _ in vals if w == "tt"]
-        where = sorted({w.split()[0] for w, _, _, _ in vals})
-        out.append("| {} | {} | {:.4g} | {} | {:.4g} | {} | {} | {} ({} values) | {} |".format(
-            s["name"], s.get("about", ""), min(nums), f"{typ[0]:.4g}" if typ else "", max(nums), lim,
-            vals[0][2], ", ".join(where), len(nums), source_word({n for *_, n in vals})))
-    return out
-
-
-def read_wrdata(path):
+def read_values(folder):
+    """spec/values.csv of a run: {row: [(where, value, unit, netlist)]}."""
+    path = folder / "spec" / "values.csv"
     if not path.is_file():
-        fail(f"{path.relative_to(ROOT)} is missing: run `make datasheet` (it makes the curve runs)")
-    cols = [list(map(float, ln.split())) for ln in path.read_text().splitlines() if ln.strip()]
-    return list(zip(*cols))
+        fail(f"{show(path)} is missing")
+    values = {}
+    with path.open() as handle:
+        for line in csv.DictReader(handle):
+            try:
+                value = float(line["value"])
+            except ValueError:
+                fail(f"{path}: value {line['value']!r} of row {line['row']} is not a number")
+            values.setdefault(line["row"], []).append((line["where"], value, line["unit"], line["netlist"]))
+    return values
+
+
+class Run:
+    def __init__(self, key, config, folder, command, signoff):
+        self.key, self.config, self.folder, self.command, self.signoff = key, config, folder, command, signoff
+        self.rows, self.benches, self.corners = read_config(config)
+        self.values = read_values(folder)
+        if signoff:
+            report = folder / "report.json"
+            if not report.is_file():
+                fail(f"{show(report)} is missing: run `{command}` first")
+            self.verdict = json.loads(report.read_text()).get("verdict", "none")
+            stamp = report.stat().st_mtime
+        else:
+            self.verdict = "design run, not a sign-off"
+            stamp = (folder / "spec" / "values.csv").stat().st_mtime
+        self.finished = datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc)
+        self.typical = [corner["name"] for corner in self.corners if corner.get("process") == "tt"][:1] or ["tt"]
+
+
+def included_text(path, seen=None):
+    """A deck and every file that it includes, as one text with continuation lines joined."""
+    seen = set() if seen is None else seen
+    if path in seen or not path.is_file():
+        return ""
+    seen.add(path)
+    text = path.read_text(errors="replace")
+    for name in re.findall(r"(?im)^\.include\s+['\"]?([^'\"\s]+)", text):
+        other = Path(name) if Path(name).is_absolute() else path.parent / name
+        text += "\n" + included_text(other.resolve(), seen)
+    return text.replace("\n+", " ")
+
+
+def logic_mode(run, bench):
+    """How the bench simulates the sequencer, read from the decks that the run ran."""
+    decks = sorted((run.folder / "spec" / bench).glob("*/*.sp"))
+    if decks:
+        text = included_text(decks[0])
+    elif "deck" in run.benches.get(bench, {}):
+        text = included_text(ROOT / run.benches[bench]["deck"])
+    else:
+        return ""
+    found = set(re.findall(r"(?im)^x\S*\s.*\s(papavol_ctrl(?:_cosim)?)\s*$", text))
+    return LOGIC[frozenset(found)]
+
+
+def expected_corners(run, row):
+    if not run.signoff:
+        return sorted({where.split()[0] for values in run.values.values() for where, *_ in values})
+    if "corners" in row:
+        return list(row["corners"])
+    if "samples" in row:
+        return run.typical
+    return [corner["name"] for corner in run.corners]
+
+
+def judge(run, row, values):
+    """met or missed: every value within the limit, and a value at every corner and sample the row asks for."""
+    if "statistic" in row:
+        fail(f"row {row['name']} is judged by a statistic, which this script does not compute")
+    if not values:
+        return "missed (no value)"
+    seen = {}
+    for where, _, _, _ in values:
+        seen[where.split()[0]] = seen.get(where.split()[0], 0) + 1
+    absent = [corner for corner in expected_corners(run, row) if corner not in seen]
+    if absent:
+        return f"missed (no value at {', '.join(absent)})"
+    samples = row.get("samples", 0)
+    short = [f"{seen[corner]} of {samples} samples at {corner}" for corner in seen if seen[corner] < samples]
+    if short:
+        return f"missed ({', '.join(short)})"
+    numbers = [value for _, value, _, _ in values]
+    within = all(("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+                 for value in numbers)
+    return "met" if within else "missed"
+
+
+def typical(run, row, values):
+    """The typical corner without mismatch; a row judged only in samples gives the median of its typical samples."""
+    name = run.typical[0]
+    nominal = [value for where, value, _, _ in values if where == name]
+    if nominal:
+        return f"{nominal[0]:.4g}"
+    at_points = [value for where, value, _, _ in values if where.split()[0] == name and "sample" not in where]
+    if at_points:
+        worst = max(at_points) if "max" in row else min(at_points)
+        return f"{worst:.4g}"
+    samples = [value for where, value, _, _ in values if where.split()[0] == name]
+    if samples:
+        return f"{statistics.median(samples):.4g} (median of {len(samples)})"
+    return ""
+
+
+def row_kind(row):
+    if row["file"].endswith(".limits.toml"):
+        return "specification, stretch" if row.get("stretch") else "specification"
+    return "project, stretch" if row.get("stretch") else "project"
+
+
+def limit(row):
+    words = []
+    if "min" in row:
+        words.append(f"at least {row['min']:g}")
+    if "max" in row:
+        words.append(f"at most {row['max']:g}")
+    return " and ".join(words)
+
+
+def row_table(run, rows):
+    lines = ["| row | what | kind | min | typ | max | limit | unit | status | run | logic | netlist |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        values = run.values.get(row["name"], [])
+        numbers = [value for _, value, _, _ in values]
+        low, high = (f"{min(numbers):.4g}", f"{max(numbers):.4g}") if numbers else ("", "")
+        bench = row["figure"].split(".")[0]
+        netlist = ", ".join(sorted({NETLISTS.get(n, n) for *_, n in values}))
+        about = row.get("about", "").replace("|", "\\|")
+        lines.append(f"| {row['name']} | {about} | {row_kind(row)} | {low} | {typical(run, row, values)} | {high} | "
+                     f"{limit(row)} | {row.get('unit', '')} | {judge(run, row, values)} | {run.key} | "
+                     f"{logic_mode(run, bench)} | {netlist} |")
+    return lines
+
+
+def read_curve(path):
+    if not path.is_file():
+        fail(f"{show(path)} is missing: run `make datasheet`, which makes the curve run")
+    rows = [list(map(float, line.split())) for line in path.read_text().splitlines() if line.strip()]
+    if len(rows) < 2:
+        fail(f"{show(path)} holds no curve")
+    return list(zip(*rows))
+
+
+def longfft_section(corner):
+    path = DOC / "longfft.md"
+    if not path.is_file():
+        fail("doc/longfft.md is missing: run `make longfft` first")
+    text = path.read_text()
+    if re.search(rf"^## {corner}: failed", text, re.M):
+        fail(f"doc/longfft.md: the {corner} corner failed")
+    section = re.search(rf"^## {corner} \(.*?(?=^## |\Z)", text, re.M | re.S)
+    if not section:
+        fail(f"doc/longfft.md has no {corner} section")
+    return section.group(0)
 
 
 def plots(curves):
-    import matplotlib
+    try:
+        import matplotlib
+    except ImportError:
+        fail("matplotlib is needed for the plots (python3 -m pip install matplotlib)")
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figs = []
-    # gain against frequency, every code
-    fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for k in range(9):
-        f, g = read_wrdata(curves / f"spec/bode/tt/bode_{k}")[:2]
-        ax.semilogx(f, g, lw=1, label=CODES[k])
-    ax.set(xlabel="frequency, Hz", ylabel="gain, dB", title="Gain of every code (tt, papavol_core)")
-    ax.grid(True, which="both", lw=0.3)
-    ax.legend(fontsize=6, ncol=3)
-    figs.append(("datasheet_gain.png", fig, "gain against frequency, every code, tt: the curve run of `make datasheet` (`signoff sim tests/cases/design_runs.toml bode gm wake --corner tt,ss,ff --samples 0`)"))
+    figures = []
 
-    # gm against input common mode, extracted core
-    fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
-    for corner in ("tt", "ss", "ff"):
+    # gain against frequency, every code
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for code in range(9):
+        frequency, gain = read_curve(curves / f"spec/bode/tt/bode_{code}")[:2]
+        axes.semilogx(frequency, gain, lw=1, label=CODES[code])
+    axes.set(xlabel="frequency, Hz", ylabel="gain, dB", title="Gain of every code (tt, papavol_core)")
+    axes.grid(True, which="both", lw=0.3)
+    axes.legend(fontsize=6, ncol=3)
+    figures.append(("datasheet_gain.png", figure, "Gain against frequency of every code at tt (curve run)."))
+
+    # gm against input common mode on the extracted core
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for corner in CORNERS:
         log = curves / f"spec/gm/{corner}/run.log"
         if not log.is_file():
-            fail(f"no gm run at {corner} under {curves}")
-        pts = re.findall(r"^vcm=(\S+) gm_uS=(\S+) ratio=(\S+)", log.read_text(), re.M)
-        if not pts:
-            fail(f"{log}: no gm lines")
-        ax.plot([float(a) for a, _, _ in pts], [float(b) for _, b, _ in pts], marker=".", label=corner)
-    ax.set(xlabel="input common mode, V", ylabel="gm, uS", title="Input-stage gm (extracted papavol_amp)")
-    ax.grid(True, lw=0.3)
-    ax.legend(fontsize=7)
-    figs.append(("datasheet_gm.png", fig, "gm against input common mode on the extracted core, tt, ss and ff: the same curve run"))
+            fail(f"no gm run at {corner} under {show(curves)}")
+        points = re.findall(r"^vcm=(\S+) gm_uS=(\S+) ratio=(\S+)", log.read_text(), re.M)
+        if not points:
+            fail(f"{show(log)} holds no gm points")
+        axes.plot([float(a) for a, _, _ in points], [float(b) for _, b, _ in points], marker=".", label=corner)
+    axes.set(xlabel="input common mode, V", ylabel="gm, uS", title="Input-stage gm (extracted papavol_amp)")
+    axes.grid(True, lw=0.3)
+    axes.legend(fontsize=7)
+    figures.append(("datasheet_gm.png", figure,
+                    "Input-stage gm against input common mode on the extracted core at tt, ss and ff (curve run)."))
 
     # wake-up waveform
-    t, vd, vc, mute, short = read_wrdata(curves / "spec/wake/tt/wake_wave.txt")[:5]
-    fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
-    us = [x * 1e6 for x in t]
-    ax.plot(us, vd, lw=1, label="OUTP - OUTN")
-    ax.plot(us, vc, lw=1, label="output common mode")
-    ax.plot(us, [m / 1.8 * 0.2 - 0.3 for m in mute], lw=0.8, label="MUTE (scaled)")
-    ax.plot(us, [s / 1.8 * 0.2 - 0.6 for s in short], lw=0.8, label="SHORT (scaled)")
-    ax.set(xlabel="time, us (PD released at 5 us)", ylabel="V", title="Wake-up, code 0000, 0.5 V DC input (tt)")
-    ax.grid(True, lw=0.3)
-    ax.legend(fontsize=6)
-    figs.append(("datasheet_wake.png", fig, "wake-up waveform, tt: the same curve run"))
+    time, differential, common, mute, short = read_curve(curves / "spec/wake/tt/wake_wave.txt")[:5]
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    microseconds = [t * 1e6 for t in time]
+    axes.plot(microseconds, differential, lw=1, label="OUTP - OUTN")
+    axes.plot(microseconds, common, lw=1, label="output common mode")
+    axes.plot(microseconds, [m / 1.8 * 0.2 - 0.3 for m in mute], lw=0.8, label="MUTE (scaled)")
+    axes.plot(microseconds, [s / 1.8 * 0.2 - 0.6 for s in short], lw=0.8, label="SHORT (scaled)")
+    axes.set(xlabel="time, us", ylabel="V", title="Wake-up, code 0000, 0.5 V DC input (tt)")
+    axes.grid(True, lw=0.3)
+    axes.legend(fontsize=6)
+    figures.append(("datasheet_wake.png", figure, "Wake-up at tt after the power-down release (curve run)."))
 
-    # harmonics against code, from the model's long records (doc/longfft.md, tt section)
-    lf = DOC / "longfft.md"
-    if not lf.is_file():
-        fail("doc/longfft.md is missing: run `make longfft` first")
-    sec = re.search(r"^## tt .*?(?=^## |\Z)", lf.read_text(), re.M | re.S)
-    if not sec:
-        fail("doc/longfft.md has no tt section")
-    table = [ln.strip().strip("|").split("|") for ln in sec.group(0).splitlines() if ln.startswith("|")]
-    head = [c.strip() for c in table[0]]
-    hcols = [i for i, c in enumerate(head) if re.fullmatch(r"H\d+, dB", c)]
-    rows_h = [[c.strip() for c in r] for r in table[2:]]
-    if not hcols or len(rows_h) != 9:
+    # harmonics against code, from the model's long records
+    for corner in CORNERS:
+        longfft_section(corner)
+    table = [line.strip().strip("|").split("|") for line in longfft_section("tt").splitlines() if line.startswith("|")]
+    head = [cell.strip() for cell in table[0]]
+    columns = [i for i, cell in enumerate(head) if re.fullmatch(r"H\d+, dB", cell)]
+    codes = [[cell.strip() for cell in line] for line in table[2:]]
+    if not columns or len(codes) != 9:
         fail("doc/longfft.md: the tt table has no harmonic columns or not nine codes")
-    fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
-    for i in hcols:
-        ax.plot([r[0] for r in rows_h], [float(r[i]) for r in rows_h], marker=".", label=head[i].split(",")[0])
-    ax.set(xlabel="code", ylabel="dB below the fundamental", title="Harmonics at 1 kHz against code (model, tt)")
-    ax.tick_params(axis="x", labelsize=7)
-    ax.grid(True, lw=0.3)
-    ax.legend(fontsize=6, ncol=4)
-    figs.append(("datasheet_harmonics.png", fig, "harmonics against code: the model's long records (doc/longfft.md, `make longfft`), tt"))
-    return figs, plt
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for i in columns:
+        axes.plot([line[0] for line in codes], [float(line[i]) for line in codes], marker=".", label=head[i].split(",")[0])
+    axes.set(xlabel="code", ylabel="dB below the fundamental", title="Harmonics at 1 kHz against code (model, tt)")
+    axes.tick_params(axis="x", labelsize=7)
+    axes.grid(True, lw=0.3)
+    axes.legend(fontsize=6, ncol=4)
+    figures.append(("datasheet_harmonics.png", figure,
+                    "Harmonics against code at tt from the model's long records ([longfft.md](longfft.md))."))
+    return figures, plt
+
+
+def commit():
+    revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if revision.returncode:
+        return "unknown"
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                             capture_output=True, text=True).stdout.strip()
+    return revision.stdout.strip() + (" with uncommitted changes" if changed else "")
+
+
+def longfft_run():
+    line = re.search(r"^- Run: (.*)$", (DOC / "longfft.md").read_text(), re.M)
+    if not line:
+        fail("doc/longfft.md names no run")
+    return line.group(1).rstrip(".")
 
 
 def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--curves", default="build/datasheet")
-    ap.add_argument("--runs", default="build/signoff", help="the folder that holds the sign-off runs")
-    ap.add_argument("--run-note", default="", help="what the runs were (for example: .ci/run on a clean clone of commit X)")
-    args = ap.parse_args()
-    curves = ROOT / args.curves
+    parser = argparse.ArgumentParser(description="doc/datasheet.md and its plots, from the last sign-off runs, "
+                                     "the curve run and the model's long records.")
+    parser.add_argument("--curves", default="build/datasheet", help="the curve run's folder (make datasheet)")
+    parser.add_argument("--runs", default="build/signoff", help="the folder that holds the sign-off runs")
+    parser.add_argument("--design", action="append", default=[], metavar="CONFIG=FOLDER",
+                        help="a design run outside CI (signoff sim CONFIG ... --out FOLDER) whose own rows are added")
+    parser.add_argument("--out", default="doc", help="the folder for datasheet.md and its plots")
+    parser.add_argument("--run-note", default="", help="what the sign-off runs were, for example a CI run's commit")
+    args = parser.parse_args()
+    curves, runs, out = ROOT / args.curves, ROOT / args.runs, ROOT / args.out
+    note = f" ({args.run_note})" if args.run_note else ""
 
-    runs = ROOT / args.runs
-    rep, when, rows = read_run("papavol", runs)
-    rep_amp, when_amp, rows_amp = read_run("papavol_amp", runs)
-    specs = read_toml("signoff/papavol.toml")
-    specs_amp = [s for s in read_toml("signoff/papavol_amp.toml")]
-    pending = (ROOT / "signoff/pending").read_text().splitlines()
+    # read the runs
+    print("datasheet: reading the sign-off runs")
+    macro = Run("S1", "signoff/papavol.toml", runs / "papavol", "signoff run signoff/papavol.toml", True)
+    amp = Run("S2", "signoff/papavol_amp.toml", runs / "papavol_amp", "signoff run signoff/papavol_amp.toml", True)
+    design = []
+    for number, entry in enumerate(args.design, start=1):
+        config, _, folder = entry.partition("=")
+        if not folder:
+            fail(f"--design {entry}: give CONFIG=FOLDER")
+        run = Run(f"D{number}", config, ROOT / folder, f"signoff sim {config} ... --out {folder}", False)
+        run.rows = [row for row in run.rows if row["file"] == config]
+        design.append(run)
 
-    figs, plt = plots(curves)
-    for name, fig, _ in figs:
-        fig.tight_layout()
-        fig.savefig(DOC / name)
-        plt.close(fig)
+    # make the plots
+    print("datasheet: plotting the curve run and the long records")
+    figures, plt = plots(curves)
+    for name, figure, _ in figures:
+        figure.tight_layout()
+        figure.savefig(out / name)
+        plt.close(figure)
+    pending = (ROOT / "signoff/pending").read_text().splitlines() if (ROOT / "signoff/pending").is_file() else []
 
-    note = f", {args.run_note}" if args.run_note else ""
-    run1 = f"`signoff run signoff/papavol.toml` of {when:%Y-%m-%d %H:%M} UTC{note}; verdict {rep['verdict']}"
-    run2 = f"`signoff run signoff/papavol_amp.toml` of {when_amp:%Y-%m-%d %H:%M} UTC{note}; verdict {rep_amp['verdict']}"
-    L = ["# Papavol datasheet", "",
-         f"Generated by scripts/datasheet.py (`make datasheet`) on commit {commit()}: do not edit by hand.",
-         "",
-         "Papavol is a fully differential analog volume-control amplifier, a SKY130 hard macro ahead of a",
-         "class-D modulator: nine gains from 0 to -24 dB in 3 dB steps, mute, power-down with a sequenced,",
-         "click-free wake-up; 1.62 to 1.98 V, -40 to 85 C.", "",
-         "## Pins", "", "| pin | kind | use |", "|---|---|---|"]
-    L += [f"| {a} | {b} | {c} |" for a, b, c in PINS]
-    L += ["", "## Conditions", "",
-          "Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, R and C high), ff (1.98 V, 85 C, R and C low), as",
-          "sign-off defines them. Source: 100 Ohm per side at VDD/2 common mode unless a row says otherwise.",
-          "Load: 10 kOhm || 20 pF between the outputs and 20 pF from each to VSS (THD: the specification's",
-          "10 kOhm || 20 pF). CLK 1 MHz through a kit buffer. 'min' and 'max' run over corners and mismatch",
-          "samples; 'typ' is tt without mismatch. 'netlist' says whether the figure comes from schematics",
-          "(papavol_amp extracted from its layout unless the row says schematic), the extracted block alone,",
-          "or a command (the model, the logic's benches and flow).", "",
-          f"## Rows of the macro ({run1})", ""]
-    L += row_table(specs, rows, "that run")
-    L += ["", f"## Rows of the drawn amplifier alone ({run2})", ""]
-    L += row_table(specs_amp, rows_amp, "that run")
-    L += ["", "## Open items", "",
-          "The rows and items still open (signoff/pending at generation), each with its reason:", ""]
-    L += [f"- `{ln.split(None, 1)[0]}`: {ln.split(None, 1)[1] if ' ' in ln else ''}" for ln in pending if ln.strip()]
-    L += ["", "## Curves", ""]
-    for name, _, what in figs:
-        L += [f"![{name}]({name})", "", what + f" (curve runs under {args.curves}, made by `make datasheet`).", ""]
-    L += ["![papavol_amp layout](papavol_amp_layout.png)", "",
-          "The drawn amplifier (layout/papavol_amp.tcl, `make layout`).", "",
-          "Long records of every code through the model: [longfft.md](longfft.md)."]
-    (DOC / "datasheet.md").write_text("\n".join(L) + "\n")
-    print(f"datasheet: wrote doc/datasheet.md and {len(figs)} plots")
+    # write the datasheet
+    lines = ["# Papavol datasheet", "",
+             f"Generated by scripts/datasheet.py (`make datasheet`) on commit {commit()}. Do not edit it by hand.", "",
+             "Papavol is a fully differential analog volume-control amplifier, a SKY130 hard macro ahead of a",
+             "class-D modulator. It gives nine gains from 0 to -24 dB in 3 dB steps and mute, and has a power-down",
+             "pin with a sequenced, click-free wake-up. It runs from 1.62 to 1.98 V over -40 to 85 C.", "",
+             "## Pins", "", "| pin | kind | use |", "|---|---|---|"]
+    lines += [f"| {pin} | {kind} | {use} |" for pin, kind, use in PINS]
+    lines += ["", "## Conditions", "",
+              "The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, R and C high) and ff (1.98 V, 85 C, R and C",
+              "low). Unless a row says otherwise, the source has 100 Ohm per side at a common mode of VDD/2, and the",
+              "load is 10 kOhm || 20 pF between the outputs with 20 pF from each to VSS (THD uses the",
+              "specification's 10 kOhm || 20 pF alone). CLK runs at 1 MHz through a kit buffer.", "",
+              "You can read each row as follows. Min and max run over every corner and mismatch sample of the row,",
+              "and typ is tt without mismatch (for a row judged only in mismatch samples, the median of its tt",
+              "samples). A row is met when every value lies within its limit and every corner and sample that it",
+              "asks for gave a value. The logic column says how the bench simulates the sequencer papavol_ctrl: as",
+              "gate-level Icarus with the kit's cells at its pins as transistors (mixed mode), or wholly as",
+              "transistors. It is blank for the benches that run no SPICE deck (the RTL benches and the flow).", "",
+              "## Runs", "", "| run | command | finished | verdict |", "|---|---|---|---|"]
+    for run in (macro, amp, *design):
+        lines.append(f"| {run.key} | `{run.command}`{note if run in (macro, amp) else ''} | "
+                     f"{run.finished:%Y-%m-%d %H:%M} UTC | {run.verdict} |")
+    curve_values = curves / "spec" / "values.csv"
+    curve_time = datetime.datetime.fromtimestamp(curve_values.stat().st_mtime, datetime.timezone.utc) \
+        if curve_values.is_file() else None
+    lines += [f"| C | `{CURVE_COMMAND.format(args.curves)}` (curves only) | "
+              f"{f'{curve_time:%Y-%m-%d %H:%M} UTC' if curve_time else ''} | |",
+              f"| L | {longfft_run()} (curves only) | | |", ""]
+    lines += ["## Rows of the macro", ""] + row_table(macro, macro.rows)
+    lines += ["", "## Rows of the drawn amplifier", ""] + row_table(amp, amp.rows)
+    for run in design:
+        lines += ["", f"## Rows of design run {run.key}", ""] + row_table(run, run.rows)
+    lines += ["", "## Open items", "", "These rows and items were open on signoff/pending when this datasheet was made.", ""]
+    lines += [f"- `{line.split(None, 1)[0]}`: {line.split(None, 1)[1] if ' ' in line.strip() else ''}"
+              for line in pending if line.strip()] or ["- none"]
+    lines += ["", "## Curves", ""]
+    for name, _, what in figures:
+        lines += [f"![{name}]({name})", "", what, ""]
+    lines += ["![papavol_amp layout](papavol_amp_layout.png)", "",
+              "The drawn amplifier, from layout/papavol_amp.tcl (`make layout`)."]
+    (out / "datasheet.md").write_text("\n".join(lines) + "\n")
+    print(f"datasheet: wrote {args.out}/datasheet.md and {len(figures)} plots")
 
 
 if __name__ == "__main__":

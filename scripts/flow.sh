@@ -1,22 +1,22 @@
 #!/usr/bin/env bash
-# Papavol logic through the kit's stock OpenROAD flow (ORFS at $FLOW_HOME, sky130hd, flow/config.mk):
-# papavol_ctrl and papavol_tapdec, each from an emptied work folder build/flow/DESIGN, side by side.
-# Then prints the flow's figures from its reports (scripts/flow_figures.py), runs the RTL benches on the
-# routed netlists (tests/rtl/run.sh --gates) and leaves build/flow/flow.stamp for make. Exits non-zero
-# when a flow fails, a figure cannot be read, or the benches do not build or run.
+# Papavol logic flow
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
 work=$root/build/flow
 designs=(papavol_ctrl papavol_tapdec)
 mkdir -p "$work"
-rm -f "$work/flow.stamp"      # made again only when both flows and their figures succeed
 
+# The stamp is made again only when both flows, their figures and the gate-level benches succeed.
+rm -f "$work/flow.stamp"
+
+# run both designs side by side, each from an emptied work folder
 pids=()
-for d in "${designs[@]}"; do
-    rm -rf "${work:?}/$d" "$work/$d.log"
-    make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" DESIGN_NAME="$d" WORK_HOME="$work/$d" \
-        NUM_CORES=1 > "$work/$d.log" 2>&1 &
+for design in "${designs[@]}"; do
+    rm -rf "${work:?}/$design" "$work/$design.log"
+    echo "flow: $design (log: build/flow/$design.log)"
+    make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" DESIGN_NAME="$design" WORK_HOME="$work/$design" \
+        NUM_CORES=1 > "$work/$design.log" 2>&1 &
     pids+=($!)
 done
 status=0
@@ -28,8 +28,11 @@ for i in "${!designs[@]}"; do
     fi
 done
 [ "$status" = 0 ] || exit 1
+
+# print slack and violations from the flow's reports
 python3 "$root/scripts/flow_figures.py" "$work" "${designs[@]}"
-# the RTL benches again on the routed netlists, with the kit's cell models
+
+# rerun the RTL benches on the routed netlists with the kit's cell models
 bash "$root/tests/rtl/run.sh" --gates > "$work/gates.log" 2>&1 || { cat "$work/gates.log" >&2; exit 1; }
 grep -E '^gate_[a-z_]+ = [0-9]+$' "$work/gates.log"
 touch "$work/flow.stamp"

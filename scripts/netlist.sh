@@ -1,9 +1,7 @@
 #!/usr/bin/env bash
-# Netlists one xschem leaf cell of Papavol as a SPICE .subckt: scripts/netlist.sh CELL [OUTDIR]
-# Writes OUTDIR/CELL.spice (default build/netlist). Port order is the order of the cell's .sym pins.
-# Run cells one after another (xschem runs started together can exit 1 with no netlist).
+# Papavol leaf-cell netlist
 set -euo pipefail
-cell=${1:?usage: scripts/netlist.sh CELL [OUTDIR]}
+cell=${1:?usage: scripts/netlist.sh CELL [OUTDIR] (writes OUTDIR/CELL.spice, default build/netlist)}
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=${2:-$root/build/netlist}
 : "${PDK_ROOT:=/opt/pdk}" "${PDK:=sky130A}"
@@ -12,11 +10,16 @@ mkdir -p "$out" "${HOME:-/tmp}/.xschem"
 sch="$root/xschem/$cell.sch"
 [ -f "$sch" ] || { echo "netlist: no schematic $sch" >&2; exit 1; }
 rm -f "$out/$cell.spice"
+
+# Netlist one cell at a time: xschem runs started together can exit 1 with no netlist.
 (cd "$root/xschem" && xschem -n -s -q -x --rcfile "$root/xschem/xschemrc" \
    --tcl 'set top_subckt 1; set undo_type memory' -o "$out" "$sch") >"$out/$cell.log" 2>&1 || true
-# xschem comments out the top level's .subckt and .ends lines; the simulation netlist (not the LVS
-# one, whose device lines drop the junction areas ad/as/pd/ps) is made a subcircuit here.
+
+# Use the simulation netlist, not the LVS one, whose device lines drop the junction areas (ad, as, pd,
+# ps). xschem comments out its top level's .subckt and .ends, so they are restored here.
 [ -f "$out/$cell.spice" ] && sed -i -e "s/^\*\*\.subckt $cell /.subckt $cell /" -e 's/^\*\*\.ends$/.ends/' "$out/$cell.spice"
+
+# check the result
 if ! grep -q "^\.subckt $cell " "$out/$cell.spice" 2>/dev/null; then
   echo "netlist: xschem wrote no .subckt $cell (log: $out/$cell.log)" >&2; cat "$out/$cell.log" >&2; exit 1
 fi

@@ -1,7 +1,5 @@
 #!/usr/bin/env bash
-# Papavol's test command (the README's `make test`, which CI runs): the RTL bench, the model's tests, then the sign-off run
-# of each configuration. SIGNOFF OPEN (all that fails is on signoff/pending) passes this command; only
-# SIGNOFF PASS is signed off.
+# Papavol test command
 set -u
 cd "$(dirname "$0")/.."
 passed=0

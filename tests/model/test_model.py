@@ -1,4 +1,4 @@
-"""Papavol model: tests of the model's own code (known answers, worst-case picks, bad inputs)."""
+"""Papavol model tests"""
 import copy
 import json
 import math

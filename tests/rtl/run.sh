@@ -1,10 +1,5 @@
 #!/usr/bin/env bash
-# Papavol's RTL benches as figures (Icarus Verilog): the self-checking bench against the reference model
-# (tests/rtl/tb_papavol_logic.sv: rtl_checks, rtl_failures) and the reset test
-# (tests/rtl/tb_papavol_reset.sv: reset_checks, reset_unknown_outputs). With --gates, the same benches on
-# the flow's routed netlists (build/flow), printed as gate_checks, gate_failures, gate_reset_checks and
-# gate_reset_unknown_outputs. Exits non-zero when either bench does not build, does not run, or prints
-# no closing line (a bench that cannot run is never a pass).
+# Papavol RTL benches
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 kit=${PDK_ROOT:-/opt/pdk}/${PDK:-sky130A}/libs.ref/sky130_fd_sc_hd/verilog   # the kit cells' models

@@ -1,9 +1,4 @@
-// RTL bench of Papavol's logic (Icarus Verilog), self-checking against a reference model: papavol_tapdec
-// over all 32 inputs; papavol_ctrl, with papavol_tapdec on its outputs as in the macro, through directed
-// cases (wake-up, skewed and glitching VOCTL changes as in review R11, the reset code of R19) and a
-// seeded random run, compared with the model after every CLK edge and before the next. With GATES
-// defined it runs on the flow's routed netlists (the gated clocks' own check needs the RTL's names).
-// Prints the first failures and a closing "N passed, N failed" line.
+// Papavol logic testbench
 `timescale 1ns/1ps
 module tb_papavol_logic;
     localparam logic [3:0] MuteCode = 4'b1001;
@@ -86,9 +81,8 @@ module tb_papavol_logic;
     always @(posedge clk) if (comparing) begin #50 compare("after the edge"); #910 compare("late in the period"); end
 
 `ifndef GATES
-    // clock gating (review R10): in reset only the synchroniser is clocked, and the counter's clock
-    // stops once MUTE is released; the code register is clocked only once awake (counted from the first
-    // comparison: before it the kit's latch model starts from x)
+    // Count gated-clock edges only from the first comparison, because the kit's latch model inside the
+    // clock gate starts from x. The RTL's names are needed, so the routed netlists skip this check.
     int gated_bad = 0;
     always @(posedge ctrl.seq_clk) if (comparing && (m_reset || k < CodeEdge || k > MuteEdge)) gated_bad++;
     always @(posedge ctrl.code_clk) if (comparing && (m_reset || k < CodeEdge)) gated_bad++;
@@ -103,7 +97,7 @@ module tb_papavol_logic;
     initial begin
         #5000;
         check(mute_o === 1 && short_o === 1, "ctrl: MUTE and SHORT high in power-down");
-        check(code_o === MuteCode, "ctrl: CODE is the mute code in power-down (R19)");
+        check(code_o === MuteCode, "ctrl: CODE is the mute code in power-down");
         comparing = 1;
         to_window(300); pd = 0; #3000;
         check(mute_o === 1 && short_o === 1 && code_o === MuteCode, "ctrl: outputs held while BOK is low");
@@ -119,7 +113,7 @@ module tb_papavol_logic;
         check(edges_mute == MuteEdge, $sformatf("ctrl: MUTE falls on the 14th edge after BOK (%0d)", edges_mute));
         check(short_o === 0, "ctrl: SHORT low once MUTE is released");
         check(code_o === 4'b0111, "ctrl: CODE holds VOCTL once awake");
-        // a code change 0111 -> 1000 whose bits arrive one at a time, 0.3 us apart (R11)
+        // a code change 0111 -> 1000 whose bits arrive one at a time, 0.3 us apart
         bad_codes = 0;
         to_window(200);
         fork
@@ -142,7 +136,7 @@ module tb_papavol_logic;
         repeat (2) begin @(posedge clk); #10; if (code_o !== 4'b1000) bad_codes++; end
         @(posedge clk); #10;
         check(bad_codes == 0 && code_o === 4'b0011, "ctrl: two equal samples applied on the next edge, not before");
-        // power-down again: asynchronous, CODE back to the mute code (R19)
+        // power-down again: asynchronous, CODE back to the mute code
         to_window(200); pd = 1; #20;
         check(mute_o === 1 && short_o === 1 && code_o === MuteCode && sel_o === 10'h200,
               "ctrl: PD sets MUTE, SHORT and the mute code at once");

@@ -1,6 +1,4 @@
-// Reset test of Papavol's logic (Icarus Verilog): papavol_ctrl with papavol_tapdec on its outputs, as
-// in the macro, put in reset from an unknown state. Counts the output bits (CODE, MUTE, SHORT, SEL) that
-// are x or z after each reset and prints a closing "N resets checked, N output bits unknown" line.
+// Papavol logic reset test
 `timescale 1ns/1ps
 module tb_papavol_reset;
     logic clk, pd, bok;
