@@ -30,9 +30,13 @@ build/flow/flow.stamp: rtl/papavol_tapdec.sv rtl/papavol_ctrl.sv flow/config.mk 
                        scripts/flow.sh scripts/flow_figures.py
 	bash scripts/flow.sh
 
-logic: $(LOGICNETS)
+logic: $(LOGICNETS) build/logic/papavol_ctrl_cosim.spice
 build/logic/%.spice: build/flow/flow.stamp scripts/logic_spice.py scripts/flow_netlist.tcl
 	$(PYTHON) scripts/logic_spice.py $*
+# papavol_ctrl for the mixed-mode benches: its interior in Icarus, the kit's cells at its pins
+build/logic/papavol_ctrl_cosim.spice build/logic/papavol_ctrl.vvp &: build/flow/flow.stamp scripts/logic_cosim.py \
+                                                                    scripts/logic_spice.py scripts/flow_netlist.tcl
+	$(PYTHON) scripts/logic_cosim.py papavol_ctrl
 
 # benches: each runs through signoff sim into build/sim/NAME
 offset gm wake iq ipd noise loop walk startup mute: netlist logic $(GDS)

@@ -1,7 +1,7 @@
-Papavol wake: power-down release to settled output, and the click (papavol with its sequencer)
-* Specification rows wake time and wake step; project rows: the output during power-down (R8) and the
-* output common mode's excursion while shorted and muted (R13).
-.include ../spice/papavol.spice
+Papavol wake: power-down release to settled output, and the click (papavol, sequencer as gate-level Icarus)
+* Specification rows wake time and wake step; project rows: the output during power-down and the
+* output common mode's excursion while shorted and muted.
+.include ../spice/papavol_cosim.spice
 .include pins.inc
 .include harness.inc
 
@@ -13,7 +13,7 @@ vclka clka 0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
 vpda pda 0 pwl(0 {vdd} {trel} {vdd} {trel+1n} 0)
 vlo lo 0 0
 xpclk clka clkb vdd vss papavol_pin
-* the clock's edge at the pin: sharp by default; rclk = 1k, cclk = 1p give about 10 ns (review R20)
+* the clock's edge at the pin: sharp by default; rclk = 1k, cclk = 1p give about 10 ns
 rclk clkb clk {rclk}
 cclk clk 0 {cclk}
 xppd pda pd vdd vss papavol_pin
@@ -31,13 +31,12 @@ xload outp outn 0 papavol_load
 
 .control
 set num_threads=1
-* linear solver KLU (design notes, fourth round); trtol=1: at the default 7 the routed logic's flip-flops
-* took the wrong state within one time step at ff (design notes, sixth round)
+* trtol=1, which ngspice sets anyway with XSPICE devices: at the default 7 the click at ss read a
+* quarter of its size and the settled output 0.6% low at ff
 option klu trtol=1
 save outp outn clk xdut.mute xdut.short xdut.bok
 * record: 5 us of power-down, then 25 us; the settled value is the last 2 us, so a wake-up later than
-* 23 us gives no figure (the limit is 40 us; the record is kept short for CI's time: its length
-* adds about 8 s a microsecond at trtol=1)
+* 23 us gives no figure (the limit is 40 us; the record is kept short for CI's time)
 tran 20n 30u 0 20n
 let vh = @vdd[dc]
 let trel = 5u

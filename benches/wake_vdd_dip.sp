@@ -1,4 +1,4 @@
-Papavol case: a supply dip with PD low (papavol; review R17)
+Papavol case: a supply dip with PD low (papavol, sequencer as gate-level Icarus)
 * VDD rises to its corner value in 1 us with PD low and the clock running, the macro wakes up, and at
 * 60 us VDD dips to 0.6 V (1 us down, 20 us at 0.6 V, 1 us back up at 81 us); PD is never toggled.
 * PD and CLK through papavol_pin (a kit buffer on the same supply), the source through 100 Ohm per
@@ -14,7 +14,7 @@ Papavol case: a supply dip with PD low (papavol; review R17)
 * output's last entry into +-1% of that settled value; dip_muted: 1 if MUTE rose during the dip;
 * dip_pre_dev_pct: the output's largest distance from its settled value over 40 to 60 us, before the
 * dip (the amplifier's own state, for comparison).
-.include ../spice/papavol.spice
+.include ../spice/papavol_cosim.spice
 .include pins.inc
 .include harness.inc
 
@@ -32,6 +32,7 @@ xload outp outn 0 papavol_load
 
 .control
 set num_threads=1
+option klu trtol=1
 save vdd xdut.mute xdut.bok outp outn
 tran 20n 160u 0 20n
 let vamp = 1.35

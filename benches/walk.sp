@@ -1,8 +1,8 @@
-Papavol walk: the whole macro wakes, then VOCTL walks the codes through its register (papavol)
+Papavol walk: the whole macro wakes, then VOCTL walks the codes through its register (papavol, sequencer as gate-level Icarus)
 * Specification rows function and function_tt. Code k (0..8) holds from 40 + 14k us: the source is
 * +0.5 V differential for 8 us, then -0.5 V for 6 us, and the gain is the change of the settled output
 * over the change of the source (the offset drops out). The mute codes 1001..1111 follow, 6 us each.
-.include ../spice/papavol.spice
+.include ../spice/papavol_cosim.spice
 .include pins.inc
 .include harness.inc
 
@@ -35,8 +35,8 @@ xload outp outn 0 papavol_load
 
 .control
 set num_threads=1
-* linear solver KLU (design notes, fourth round)
-option klu
+* trtol=1, as ngspice sets it with XSPICE devices
+option klu trtol=1
 save outp outn xdut.mute
 * largest step 100 ns: the clock's edges set the step where the logic moves; the figures are 2 us averages
 tran 20n 208u 0 100n

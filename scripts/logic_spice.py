@@ -71,16 +71,13 @@ def spef_caps(path):
     return caps
 
 
-def main():
-    top = sys.argv[1]
-    out = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "build/logic"
-    out.mkdir(parents=True, exist_ok=True)
-    stem = out / top
+def read_routed(top, stem, tool="logic_spice"):
+    """The flow's routed module as Yosys reads it (written to STEM.json), all modules, and its SPEF."""
     base = ROOT / "build/flow" / top / "results/sky130hd" / top / "base"
     routed, spef = base / "6_final.v", base / "6_final.spef"
     for f in (routed, spef):
         if not f.is_file():
-            sys.exit(f"logic_spice: {f} is missing: run the flow first (make flow)")
+            sys.exit(f"{tool}: {f} is missing: run the flow first (make flow)")
     env = dict(os.environ, TOP=top, OUT=str(stem), ROUTED=str(routed), TMPDIR="/tmp")
     env.setdefault("PDK_ROOT", "/opt/pdk")
     env.setdefault("PDK", "sky130A")
@@ -88,9 +85,17 @@ def main():
                          capture_output=True, text=True)
     if run.returncode != 0:
         sys.stderr.write(run.stdout + run.stderr)
-        sys.exit(f"logic_spice: yosys could not read {routed}")
+        sys.exit(f"{tool}: yosys could not read {routed}")
     modules = json.loads(Path(f"{stem}.json").read_text())["modules"]
-    module = modules[top]
+    return modules[top], modules, spef
+
+
+def main():
+    top = sys.argv[1]
+    out = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "build/logic"
+    out.mkdir(parents=True, exist_ok=True)
+    stem = out / top
+    module, modules, spef = read_routed(top, stem)
     orders = kit_pin_orders()
 
     net = {}          # bit id -> net name

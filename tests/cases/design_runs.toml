@@ -55,31 +55,18 @@ deck = "benches/cell/bias_out.sp"
 name = "amp_op"
 deck = "benches/cell/amp_op.sp"
 
-# the supply cases of reviews R9 and R17: 20 to 60 minutes a corner, kept out of CI (signoff/pending)
-[[bench]]
-name = "wake_vdd_ramp"
-deck = "benches/wake_vdd_ramp.sp"
-minutes = 150
-
+# the supply dip, out of CI for its time (490 CPU-seconds at tt); the 1 ms VDD ramp is the default of
+# wake_vdd_ramp in signoff/papavol.toml, whose rows in CI take the 20 us ramp
 [[bench]]
 name = "wake_vdd_dip"
 deck = "benches/wake_vdd_dip.sp"
-minutes = 60
-
-[[spec]]
-name = "ramp_mute_early"
-about = "review R9: MUTE low while VDD is above 1 V and before BOK (1) or never (0), VDD ramped with PD low"
-figure = "wake_vdd_ramp.mute_early"
-max = 0
-unit = ""
-
-[[spec]]
-name = "ramp_mute_count"
-about = "review R9: MUTE's release after BOK's rise, VDD ramped with PD low (the sequence is 14 clocks)"
-figure = "wake_vdd_ramp.mute_after_bok_us"
-min = 13
-unit = "us"
+minutes = 20
 
 [[bench]]
 name = "bode"          # the datasheet's gain curves (make datasheet)
 deck = "benches/bode.sp"
+
+# the mute bench's 1 Hz DC figure against two operating points at +d and -d (tt)
+[[bench]]
+name = "mute_dc_check"
+deck = "benches/cell/mute_dc_check.sp"
