@@ -25,7 +25,7 @@ xload outp outn 0 papavol_load
 
 .control
 set num_threads=1
-* linear solver KLU (design notes, fourth round)
+* linear solver KLU
 option klu
 save outp outn vdd#branch
 tran 5n 30u 0 5n

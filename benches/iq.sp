@@ -24,10 +24,11 @@ xload outp outn 0 papavol_load
 
 .control
 set num_threads=1
-* linear solver KLU (design notes, fourth round)
 option klu
 save outp outn xdut.mute vdd#branch
-tran 20n 60u 0 20n
+* The record starts at power-up (uic), with no operating point: the sequencer's flip-flops have no
+* unique DC state, and ngspice's search for one ended in its transient fallback.
+tran 20n 60u 0 20n uic
 meas tran ivdd avg i(vdd) from=50u to=60u
 meas tran vmute avg v(xdut.mute) from=50u to=60u
 let vh = @vdd[dc]

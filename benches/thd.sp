@@ -50,7 +50,7 @@ cil iop ion 20p
 
 .control
 set num_threads=1
-* linear solver KLU (design notes, fourth round)
+* linear solver KLU
 option klu
 save outp outn iop ion
 tran 0.25u 3m 1m 0.25u

@@ -144,8 +144,14 @@ deck, with that run's header, cells and ngspice start-up file.
   0.47 to 1.55 V). This was the amplifier's limit cycle (Papavol design review, R13), while BOK, the
   sequence and MUTE behaved. dip_pre_dev_pct prints the amplifier's state before the dip.
 - **The 1 ms ramp and the dip take 30 minutes and more a corner** (2026-12-23, a 1.1 ms transient of the
-  whole macro with its 1 MHz clock). Both cases (`benches/wake_vdd_ramp.sp`, `benches/wake_vdd_dip.sp`)
-  run outside CI from the design runs' configuration, and signoff/pending lists them.
+  whole macro with its 1 MHz clock) with the sequencer as transistors. With the sequencer in mixed mode
+  they took 1596 and 487 CPU-seconds at tt (`signoff sim signoff/papavol.toml wake_vdd_ramp --corner tt
+  --samples 0` and `signoff sim tests/cases/design_runs.toml wake_vdd_dip --corner tt --samples 0`,
+  2026-12-24 evening): the 1 ms ramp gave mute_early 0, ramp_mute_unsafe 0, MUTE released 13.94 us after
+  BOK and a settled error of 0.067%, and the dip gave dip_mute_unsafe 0, dip_err_pct 0 and 13.22 us. At
+  tt the 20 us ramp gave mute_early 0 and 13.46 us in 223 CPU-seconds, so its two rows run in CI at every
+  corner. The 1 ms ramp and the dip stay outside CI for their time (about 4,800 and 1,460 CPU-seconds at
+  three corners), and signoff/pending lists them.
 
 ## papavol_amp
 
@@ -409,7 +415,46 @@ switch-current copies into the folding nodes and a split folding source.
   tests/cases/design_runs.toml bode gm wake --corner tt,ss,ff --samples 0 -j 2 --out build/datasheet`,
   2026-12-24 07:04 to 07:37 UTC) read the slow-edge case as 16.21 us at ss (right), no value at tt and
   9.55 us at ff (MUTE at 8.5 us where the count gives 14.5 us). Run F read the same. wake_slow_clock
-  stays on signoff/pending.
+  stayed on signoff/pending until the sequencer ran in mixed mode.
+
+### The sequencer in mixed mode
+
+The whole-macro transients (wake, walk, wake_source_rails, wake_vdd_ramp, wake_vdd_dip) run
+papavol_ctrl's routed interior as gate-level Icarus inside ngspice (d_cosim, the kit's zero-delay
+models), built by `scripts/logic_cosim.py`. The 14 cells at the block's pins (the two clock buffers on
+CLK, the input buffers on PD, BOK and VOCTL, the output buffers on CODE, MUTE and SHORT) stay
+transistors, with the SPEF's wire capacitance and the Icarus cells' input capacitance as load.
+
+- **The counter stepped one clock early with each CLK buffer bridged on its own.** The two clock
+  buffers feed different parts of the interior, and with zero-delay models the delay chain's hold margin
+  is gone, so one register saw the new count. Each pin now has one bridge into Icarus, and the interior
+  clock tree runs in Icarus from it.
+- **The operating point started with MUTE and SHORT low.** d_cosim holds every output at 0 during the
+  operating point, so the core started unshorted and pd_vd_mv read 7.26 mV at tt. Outputs that are 1 in
+  reset now cross through an inverting bridge, and `scripts/logic_cosim.py` reads the reset values from
+  Icarus when it builds the model.
+- **One Icarus simulation per ngspice process.** A second d_cosim instance or a second transient in the
+  same run fails ("This VVP simulation has already run"). wake_source_rails therefore runs its two cases
+  one after the other on one macro, with 70 us of power-down between them, and wake_vdd_ramp runs one
+  ramp a run, set by `.param tramp` (1 ms by default, 20 us for its rows in CI).
+- **The logic guard collapsed its time step at VOCTL edges with 10 ns CLK edges** ("timestep too small"
+  at vv0#branch), in the transistor copy alone as well. KLU or Sparse 1.3, itl4=50, rshunt, Gear and
+  slower VOCTL edges did not help, and abstol 1e-11 fixed tt but not ff. The deck runs at abstol 1e-10.
+- **Mixed mode against transistor logic at tt** (`signoff sim signoff/papavol.toml wake --corner tt
+  --samples 0`, both decks, 2026-12-24 evening): wake_us 15.850 against 15.846 us, MUTE at 14.502 us in
+  both, step 12.77 against 12.83 mV, settled output 499.67 mV in both, about 117 against 390 CPU-seconds.
+  ngspice sets trtol to 1 whenever XSPICE devices are present, which the transistor deck already used,
+  so the analog figures did not move. At ss and ff mixed mode read 16.188 and 15.545 us, as run F did.
+  An earlier trial had read 15.51 us in mixed mode. Four variants at tt did not reproduce it: the
+  operating point with every d_cosim output at 0 (15.85 us), each clock buffer bridged on its own
+  (14.85 us, MUTE 1 us early), the default trtol (15.847 us), and dac_bridge at its default 1 V high
+  level (15.85 us). Its deck was not kept, so its cause is not known.
+- **The slow CLK edge now wakes at every corner** (wake_slow_clock): 15.843 us at tt (14.4 ns at the
+  pin), 16.209 us at ss and 15.565 us at ff.
+- **The logic guard** (`benches/logic_guard.sp`, the routed logic alone as transistors with a 0.5 ns
+  largest step and trtol=1 beside its Icarus run, 1 ns and 10 ns CLK edges) found no MUTE, SHORT or
+  CODE edge that differs by more than 0.1 us at tt, ss or ff (12 Icarus edges each, 1974 CPU-seconds
+  for the six runs).
 
 ## The model
 
