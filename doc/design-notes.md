@@ -541,6 +541,19 @@ string.
   all 90 samples (`signoff sim signoff/papavol.toml offset --corner tt,ss,ff -j 8`, 02:43 to 02:46 UTC)
   read 7.55 mV worst.
 
+- **Operating points seeded from a power-up transient.** Each static bench (gains, offset, iq, loop,
+  gain_source_cm, mute) first runs a short power-up transient with `uic`, sets a .nodeset of every
+  amplifier, bias and output node from its last point, and then finds each operating point by Newton,
+  with ngspice's transient fallback switched off (`optran 1 1 1 0 10u 0`), so that a point that does
+  not converge voids the run instead of being taken from a transient. In the sign-off run of commit
+  ec646c0 (`.ci/run` on a clean clone, 2026-12-24 22:50 UTC) the offset bench's 90 samples all
+  converged (7.55 mV worst, as in run F) and no log of gains or offset showed a transient fallback, but
+  the gains bench found no operating point at code 0101 in tt sample 7 and at code 1000 in tt sample 18
+  ("Too many iterations without convergence"), so those two samples gave no step error. The gains
+  bench went back to gmin stepping at once with the transient fallback (commit 5362329), which gave
+  every sample a figure in runs F and G. A seed for each code, from a transient that steps through the
+  codes, was tried at ff on 30 samples and not in a sign-off run.
+
 ### CI time
 
 - **CI of commit 355b131 failed on time, not on a figure.** A sign-off run on a clean clone (16:42 to
