@@ -83,7 +83,8 @@ Severity:
      - high
      - papavol_ctrl held in reset while PD is high or BOK low
      - supply cases wake_vdd_ramp (rows ramp_mute_early, ramp_mute_count) and wake_vdd_dip
-     - open: run outside CI, on signoff/pending
+     - ramp rows on the 20 us ramp in CI at every corner; the 1 ms ramp and the dip run outside CI,
+       on signoff/pending
    * - R10
      - power-down current of the clocked logic
      - medium
@@ -110,8 +111,8 @@ Severity:
        small CMFB-driven part
      - rows cm_stability and wake_time; project row wake_mismatch (10 samples); the common-mode
        margin and excursion printed by the loop and wake benches
-     - met at tt (datasheet, cm_stability, wake_time and wake_mismatch); wake_mismatch at ss and ff
-       runs outside CI and is open, on signoff/pending
+     - met at tt (datasheet, cm_stability, wake_time and wake_mismatch); wake_mismatch runs in CI at
+       tt, ss and ff with the sequencer in mixed mode
    * - R14
      - output common mode far from VDD/2 with the source at a rail; CMFB tail out of saturation
      - medium
@@ -137,7 +138,7 @@ Severity:
      - headroom detectors (a replica of the input stack and a floor); latch re-armed by the
        headroom flag
      - row startup; supply cases wake_vdd_ramp (1 ms) and wake_vdd_dip
-     - startup met (datasheet); the supply cases run outside CI and are open, on signoff/pending
+     - startup met (datasheet); the 1 ms ramp and the dip run outside CI, on signoff/pending
    * - R18
      - the gm bench read pair devices by name, so it could not run on the extraction
      - high
@@ -163,7 +164,8 @@ Severity:
      - medium
      - common-mode range of the folding stage; the neutral hand-over
      - project rows wake_cm_source_vss and wake_cm_source_vdd
-     - as R14
+     - setup_slack and hold_slack met (datasheet); wake_slow_clock met at tt, ss and ff with
+       the sequencer in mixed mode (design notes, "The sequencer in mixed mode"); logic guard met
    * - R21
      - mute attenuation at DC by .tf reads 86.7 dB at ss and 88.2 dB at ff, while .ac from 0.01 Hz
        gives 118.8 dB at the same operating point; the figure follows ngspice's route to the
@@ -173,7 +175,8 @@ Severity:
        not converge is void
      - project row mute_atten_dc at every corner; a design run at tt comparing .ac at 1 Hz with the
        difference of two .op points
-     - open
+     - open: the seeded .ac deck read 118.8 dB at ss and 108.73 dB at ff but found no operating
+       point at tt, so the mute bench keeps .tf; mute_atten_dc on signoff/pending
    * - R22
      - output common mode on the extracted core 29.7 mV below VDD/2 at ss with the source at
        mid-supply; the CMFB's DC loop gain is about 27 dB and VCMREF sits 4.5 mV low
@@ -225,7 +228,8 @@ Severity:
      - mixed-mode logic (gate-level Icarus with the kit's cells at its pins) in the whole-macro
        transient benches; iq and ipd keep transistor logic; R20's guard as in R34
      - project rows wake_slow_clock and wake_mismatch at every corner in CI
-     - open
+     - met: the whole-macro transients run the sequencer in mixed mode; wake_slow_clock and
+       wake_mismatch run at every corner in CI
    * - R28
      - on a fresh clone the README's first command stops for want of the drawn core; an edit of the
        amplifier's schematic gave identical figures, because the benches ran the old extraction
@@ -233,7 +237,8 @@ Severity:
      - bench targets build what they need; the drawn core is rebuilt when its schematic or script
        changes, and its sizes come from the schematic's netlist or are checked against it
      - CI runs the README's first command on its clean clone
-     - open
+     - met: bench targets build the drawn core as a file and check its size table against the
+       schematic; CI runs `make gains` on its clean clone
    * - R29
      - the figures live in four records that disagree; the design notes are run logs that speak of
        the work's organisation and quote removed decks
@@ -241,14 +246,15 @@ Severity:
      - one table of figures, the datasheet made from the sign-off run; the README, this table and
        the pending list point to it; records in the project's own terms
      - the documents read against the datasheet before each release
-     - open
+     - open: the records speak in the project's terms and point to the datasheet, which is still
+       made from run F and is made again from the next sign-off run
    * - R30
      - the schematics are grids of labelled devices with no wires, so the topology cannot be read
      - low
      - the amplifier's signal path drawn with wires, labels kept for bias and power-down; a picture
        of each schematic in the documents
      - the schematics read before each release
-     - open, listed on signoff/pending
+     - open; the drawn core's next change
    * - R31
      - the noise fix as first written enlarged the CMFB's share of the folding source too, about
        11 degrees lost against 3.9 degrees of common-mode margin at ss; larger fixed sources slew
@@ -257,7 +263,7 @@ Severity:
      - the CMFB's share keeps its small gates and gets less current; VPF and NSB get a fast start
        and the output stage stays held until they settle
      - row cm_stability at every corner; the wake bench's common-mode excursion; noise row
-     - open, listed on signoff/pending
+     - open; the drawn core's next change
    * - R32
      - the common-mode accuracy budget left out the CMFB's own mismatch (5.8 mV sigma from the
        sense pair), so about 9% of samples land beyond 10 mV
@@ -265,7 +271,7 @@ Severity:
      - CMFB input-referred mismatch at most 2 mV sigma; its sense-node pole moved up and the
        common-mode margin rechecked
      - R22's rows, and a design run of 10 samples at ss
-     - open, listed on signoff/pending
+     - open; the drawn core's next change
    * - R33
      - the wake step from SHORT's release to MUTE's is the amplifier's offset, about 5.8 mV in a bad
        sample
@@ -281,7 +287,8 @@ Severity:
      - the routed logic alone as transistors with 1 ns and 10 ns edges, 0.5 ns largest step and
        trtol=1 at each corner, its count equal to the Icarus count
      - the logic guard at every corner; hold_slack
-     - open
+     - met: the logic guard finds no differing edge at tt, ss and ff with 1 ns and 10 ns edges
+       (design notes, "The sequencer in mixed mode"); row logic_guard in CI
    * - R35
      - CI does not close in 30 minutes: the six largest benches take 23,100 CPU-seconds against
        14,400, and most of the gains bench's operating points fall back to a transient one
@@ -289,7 +296,9 @@ Severity:
      - a CPU budget for each bench summing to 14,400 s; operating points that converge; the
        mixed-mode logic before the wake-up work
      - CI's time, and each bench's CPU printed by the sign-off run
-     - open
+     - open: the offset bench converges by Newton in all 90 samples, and the mixed-mode
+       sequencer cut the wake bench to about a third; the gains bench keeps gmin stepping with
+       the transient fallback (design notes, "Operating points")
 
 The crossings of the specification's ranges beyond its three corners (ss at 1.98 V, ff at 1.62 V, ss
 devices with low R and C, ff devices with high R and C) were run once outside CI with each block's
