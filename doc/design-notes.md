@@ -554,6 +554,21 @@ string.
   every sample a figure in runs F and G. A seed for each code, from a transient that steps through the
   codes, was tried at ff on 30 samples and not in a sign-off run.
 
+- **Why Newton fails on this core.** The bias generator alone converges by Newton in 56 iterations and
+  the tap decoder in 33; the amplifier alone fails, extracted or schematic, with ideal bias voltages,
+  open loop or in feedback. Iterates run away on nodes held only by subthreshold and leakage currents
+  (FT_N at -2371 V, PSW at -371 V, PCX at 124 V in the failure dumps): the switch-current copies (PSW,
+  NSW, PCP, PCX, NCN, NCX, PMS*, NMS*) and the folding, output and CMFB nodes. A fixed .nodeset does
+  not carry across corners (tt values fail at ss, and the outputs at VDD/2 instead of 0.78 V fail), and
+  even seeds within 0.5 mV fail at code 0111 in some ff samples; rshunt of 1e10 to 1e11 Ohm helps
+  gains but broke mute at tt code 1010. The fix belongs in the circuit (a defined DC current in the
+  switch mirrors, and no second operating point with the outputs at VDD at codes 0111 and up).
+  `.options optran` and `option nooptran` are ignored by this ngspice; `optran 1 1 1 0 10u 0` in the
+  control section removes the transient fallback. The mute DC figure read at 1 Hz from a converged
+  point is 119.14 / 118.81 / 108.73 dB at tt / ss / ff, where .tf read 119.1 / 86.7 / 88.2, and at tt
+  the two-point .op check (+-50 mV) agrees with it within 0.00017 dB (scratch runs under
+  build/sim/opconv, 2026-12-24 evening).
+
 ### CI time
 
 - **CI of commit 355b131 failed on time, not on a figure.** A sign-off run on a clean clone (16:42 to
