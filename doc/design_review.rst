@@ -299,6 +299,13 @@ Severity:
      - open: the offset bench converges by Newton in all 90 samples, and the mixed-mode
        sequencer cut the wake bench to about a third; the gains bench keeps gmin stepping with
        the transient fallback (design notes, "Operating points")
+   * - R36
+     - ipd and gm_flatness hold only under their benches' conditions: kit cells without internal
+       capacitance, ideal 4 uA bias currents
+     - low
+     - both conditions stated in the datasheet's Conditions
+     - rows ipd and gm_flatness
+     - met: stated in the datasheet
 
 The crossings of the specification's ranges beyond its three corners (ss at 1.98 V, ff at 1.62 V, ss
 devices with low R and C, ff devices with high R and C) were run once outside CI with each block's

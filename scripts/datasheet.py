@@ -365,6 +365,11 @@ def main():
               "asks for gave a value. The logic column says how the bench simulates the sequencer papavol_ctrl: as",
               "gate-level Icarus with the kit's cells at its pins as transistors (mixed mode), or wholly as",
               "transistors. It is blank for the benches that run no SPICE deck (the RTL benches and the flow).", "",
+              "Two rows hold only under their benches' conditions. The logic's kit cells are simulated from the",
+              "kit's cell netlists, which carry none of the cells' internal capacitance, so ipd understates the",
+              "current of the clock tree, which keeps switching in power-down while CLK runs. gm_flatness is",
+              "measured with ideal 4 uA bias currents; in the macro papavol_bias sets them, and they are lower at",
+              "ss, so the spread of gm over the common mode is wider there.", "",
               "## Runs", "", "| run | command | finished | verdict |", "|---|---|---|---|"]
     for run in (macro, amp, *design):
         lines.append(f"| {run.key} | `{run.command}`{note if run in (macro, amp) else ''} | "
